@@ -1,0 +1,158 @@
+Design review table
+===================
+
+This table gives each finding of the design review (DR1 to DR11) and the first
+case of the second review of the plan (R2-1), with its fix and the test or run
+of this project that covers it. Only the project skeleton, the unit cell
+``sca_unit`` and its ``leakage`` bench are built today, so most findings name
+a part that is not built yet. Severities are those that the design review
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - High
+     - ngspice adds gmin across every drain and source junction. In a stacked
+       array at ss, -40 C, about 350 junctions at gmin = 1e-18 S carry some
+       700 times the device current, so gmin sets the cold operating points.
+     - gmin is set per corner from the summed junction current. A convergence
+       test tightens it tenfold at the coldest corner and starts from a second
+       point.
+     - Partly handled. One tolerance file (gmin 1e-22 S, abstol 1e-24 A)
+       serves every deck and is adequate for the unit cell at ff, 85 C and
+       tt, 27 C. At the cold corner the ``leakage`` bench does not converge,
+       and its residue check stops it with an error. The per-corner rule and
+       the convergence test of the hand-model issue are not written yet.
+   * - DR2
+     - High
+     - One ``puf`` run costs 40 to 76 s rather than 15 s, so the sign-off runs
+       take 100 to 185 min on 2 cores. At the tight gmin of exploration one
+       run exceeds the 30-minute limit of sign-off.
+     - The 64 challenges are solved by continuation. The cost of one
+       operating point is measured per corner before the budget is kept, and
+       the budget has a 2-core column.
+     - Not built yet. The measured cost table of the hand-model issue and the
+       timing that each CI run prints will cover it.
+   * - DR3
+     - High
+     - At the rising edge of ``clk`` the input pair takes its channel charge
+       from the floating array outputs. A small capacitance imbalance between
+       ``outa`` and ``outb`` then shifts every instance by about 18 mV, and
+       the inter-class distance falls to about 43 % where a bench with held
+       inputs reports about 49 %.
+     - Vos, offset and decision are measured with floating inputs on the
+       extracted array-output capacitance, set by ``.ic`` without ``uic``.
+       The two input routes are matched, and the datasheet gives a maximum
+       ``clk`` high time.
+     - Not built yet. The offset and decision benches of the comparator issue
+       and the Vos search of the ``puf`` bench will cover it.
+   * - DR4
+     - High
+     - At ss, -40 C a 64-finger load left the outputs near 1 mV, far below the
+       comparator's offset, so about half the bits flip. Junction leakage
+       without mismatch is 70 % of a minimum device's current there, and a
+       device netlisted without drain and source areas gets a default
+       junction that swamps the array.
+     - Every netlist gives drawn junction areas, and the hand model carries a
+       junction term. The load is sized at the slow and cold corners first,
+       and the median \|dV\| budget holds at every corner together with the
+       flip-rate target of DR11.
+     - Not built yet. The small-array cases with junctions of the hand-model
+       issue, the array sizing study and the ``puf`` rows will cover it. The
+       unit-cell schematic and the ``leakage`` bench already give drawn
+       junction areas.
+   * - DR5
+     - Medium
+     - With 64 load fingers the load mismatch gives a fixed dV term of 22 mV
+       sigma against a challenge-dependent spread of 29 mV. Most responses of
+       an instance then equal its majority bit, and most instances fall
+       outside 40 to 60 % uniformity.
+     - The fixed offset of load and comparator is held under 0.3 times the
+       challenge-dependent spread, which needs hundreds to about 1,400
+       fingers. The ``puf`` bench prints that spread and each instance's mean
+       dV.
+     - Not built yet. The array sizing study and the prints of the ``puf``
+       bench will cover it.
+   * - DR6
+     - Medium
+     - With about 60 mV of threshold sigma for a minimum device, an input pair
+       of 100 times the minimum area gives 8.2 to 8.8 mV of offset before the
+       latch adds its share. The limit is 7 mV.
+     - The input pair is sized at about 400 times the minimum area, from the
+       pfet's own matching measured on a lone pair at two areas.
+     - Not built yet. The matching run of the comparator issue will cover it.
+   * - DR7
+     - Medium
+     - If ``resp`` has the wrong sense, the transistor-level bits are inverted
+       both at the condition and at the reference. Every Hamming distance is
+       unchanged, so CI passes while the datasheet and the Verilog give the
+       opposite sense to silicon.
+     - A goal holds at zero the count of disagreements with \|dV - Vos\|
+       above 1 mV, and a directed case holds the sense. A planted sense swap
+       must fail.
+     - Not built yet. The ``puf`` goal and the sense case of the tile issue
+       will cover it.
+   * - DR8
+     - Medium
+     - The all-ones challenge turns every footer off and lifts the outputs to
+       about 0.25 to 0.5 V, where the PMOS pair has the least overdrive.
+       Random challenges almost never include it, so the printed range and
+       the decision bench stop near 0.3 V.
+     - The ``puf`` bench evaluates directed extreme challenges for the range,
+       and the decision list covers that range widened by three sigma of
+       mismatch.
+     - Not built yet. The range print of the ``puf`` bench and the coverage
+       test of the decision list will cover it.
+   * - DR9
+     - Medium
+     - A stack of k segments tends to r/k as Vds falls, with r at least 23 %
+       at L = 0.18 um. Eight segments then give about 2.9 % at ff, 85 C
+       against the limit of 2 %, and many cells sit at a few millivolts.
+     - The ``leakage`` bench sweeps Vds from 1 mV to 0.5 V and prints r/k as
+       ``rk_pct``. With drawn junctions the inner nodes of the stack drain
+       channel current, so the hand check is a ladder of k segments with a
+       junction at each inner node, and r/k is its junction-free limit.
+     - The ``leakage`` bench on the extracted cell, with the rows
+       ``leakage_hand_top`` and ``leakage_hand_bot`` of our configuration,
+       which hold the ladder within 20 % of the bench at 1 mV. At ff, 85 C it
+       agrees within 1 % at both ports.
+   * - DR10
+     - Medium
+     - The static energy per bit is about VDD times I_leak / I_array times
+       C_out times 0.17 V. With the tile's other devices at about 1,000 array
+       currents and 200 to 700 fF on the output, that is 60 to 210 pJ, above
+       the 50 pJ limit.
+     - One evaluation runs from the challenge change to the latched response,
+       settling included.
+     - Not built yet. The energy bench will cover it.
+   * - DR11
+     - Medium
+     - With fixed seeds, an instance that passes with 95 % probability meets
+       38 of 40 only 68 % of the time.
+     - The row's figure is a per-instance 0/1 with statistic mean, as locked.
+       The design target is a mean flip rate of at most 4 %, about 98 % per
+       instance.
+     - Not built yet. The ``lowv_yield`` row of the ``puf`` bench will cover
+       it.
+   * - R2-1
+     - Not stated
+     - The inner junctions of an off stack draw current from ``top`` that
+       never reaches ``bot``. Measured at ``bot`` or checked against r/k, the
+       switch looks far better than it is, and more segments do not reduce
+       the current at ``top``.
+     - The bench's figure ``off_ratio_pct`` is the larger of the currents at
+       ``top`` and ``bot`` beyond a lone stochastic device with its own drawn
+       junctions. The six-segment switch gives 7.3 % at ``top`` and 0.72 % at
+       ``bot``, so the ``switch_leakage`` row stays on the pending list as
+       unmet.
+     - The ``leakage`` bench with ``off_ratio_pct``, ``worst_top`` and
+       ``worst_bot``, and our row ``switch_bot_leakage``, which holds the
+       ``bot`` port to 2 %. The switch sizing report records the analysis and
+       the attempts.

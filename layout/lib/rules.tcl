@@ -1,0 +1,43 @@
+# sky130 front-end rules that our generators draw to, in um.
+# Names follow the rule table of the kit's design rule manual.
+
+namespace eval sca {
+    variable rule
+    array set rule {
+        grid            0.005
+
+        diff_space      0.27
+        nfet_width_min  0.42
+
+        poly_width      0.15
+        poly_space      0.21
+        poly_endcap     0.13
+
+        licon_size      0.17
+        licon_space     0.17
+        licon_diff_end  0.06
+        licon_diff_side 0.04
+        licon_gate      0.055
+        licon_poly_end  0.08
+        licon_poly_side 0.05
+        polycon_diff    0.19
+
+        li_width        0.17
+        li_space        0.17
+        li_licon_end    0.08
+
+        mcon_size       0.17
+        met1_space      0.14
+        met1_mcon_end   0.06
+        met1_mcon_side  0.03
+        met1_area       0.083
+
+        nwell_diff      0.18
+    }
+}
+
+# Round a length to the manufacturing grid.
+proc sca::snap {value} {
+    variable rule
+    return [expr {round($value / $rule(grid)) * $rule(grid)}]
+}

@@ -1,0 +1,124 @@
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "benches" / "leakage.sp"
+SCHEMATIC = ROOT / "cells" / "sca_unit.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def run_bench(netlist, folder, deck=DECK):
+    run = subprocess.run(
+        [ROOT / "benches" / "run_deck", deck, netlist, "ff", "85", "1.89", folder],
+        capture_output=True, text=True)
+    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+    return run, figures
+
+
+# Planted shares are of the channel current at 0 V gate. The bench divides by
+# that less what is left at -0.4 V, which raises each figure by about 0.015 %
+# of itself, well inside the tolerances below.
+
+@pytest.mark.parametrize("cell, low, high", [
+    ("top_2.1_percent", 2.05, 2.15),
+    ("top_1.9_percent", 1.85, 1.95),
+])
+def test_figure_either_side_of_limit(cell, low, high, tmp_path):
+    run, figures = run_bench(CASES / f"{cell}.spice", tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert low < figures["off_ratio_pct"] < high
+
+
+@pytest.mark.parametrize("cell, at_1mv", [
+    ("top_3_percent_below_50mv", 3),
+    ("top_3_percent_above_50mv", 1),
+])
+def test_worst_over_vds(cell, at_1mv, tmp_path):
+    run, figures = run_bench(CASES / f"{cell}.spice", tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures["top_1mv_pct"] == pytest.approx(at_1mv, rel=0.03)
+    assert figures["off_ratio_pct"] == pytest.approx(3, rel=0.03)
+
+
+@pytest.mark.parametrize("cell, top, bot", [
+    ("top_3_bot_1_percent", 3, 1),
+    ("top_1_bot_3_percent", 1, 3),
+])
+def test_worst_over_ports(cell, top, bot, tmp_path):
+    run, figures = run_bench(CASES / f"{cell}.spice", tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures["worst_top"] == pytest.approx(top, rel=0.03)
+    assert figures["worst_bot"] == pytest.approx(bot, rel=0.03)
+    assert figures["off_ratio_pct"] == pytest.approx(3, rel=0.03)
+
+
+@pytest.mark.parametrize("deck, netlist", [
+    ("benches/leakage.sp", "no_stochastic_device.spice"),
+    ("benches/leakage.sp", "no_sca_unit.spice"),
+    ("benches/leakage.sp", "garbled_device.spice"),
+    ("benches/leakage.sp", "absent.spice"),
+    ("tests/cases/missing_vector_in_let.sp", "top_2.1_percent.spice"),
+    ("tests/cases/missing_vector_in_print.sp", "top_2.1_percent.spice"),
+])
+def test_bad_input_fails(deck, netlist, tmp_path):
+    run, figures = run_bench(CASES / netlist, tmp_path, ROOT / deck)
+    assert run.returncode != 0
+    assert "off_ratio_pct" not in figures
+
+
+def test_real_cell_agrees_with_hand_check(tmp_path):
+    run, figures = run_bench(SCHEMATIC, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures["hand_top_error_pct"] < 20
+    assert figures["hand_bot_error_pct"] < 20
+    assert 5 < figures["off_ratio_pct"] < 10
+
+
+def extract():
+    gds = ROOT / "build" / "gds" / "sca_unit.gds"
+    assert gds.is_file(), f"{gds} is missing"
+    run = subprocess.run(
+        ["signoff", "extract", "signoff/sca_puf.toml", "sca_unit"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return ROOT / "build" / "extracted" / "sca_unit.spice"
+
+
+def devices(netlist):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text().lower())
+    found = Counter()
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "sca_unit"]:
+            inside = True
+        elif words and words[0].startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0] in "xm":
+            model = [word for word in words if "=" not in word][-1]
+            size = {name: round(float(value), 6)
+                    for name, value in (word.split("=") for word in words if "=" in word)}
+
+            # drain and source in either order
+            ends = tuple(sorted([(size["ad"], size["pd"]), (size["as"], size["ps"])]))
+            found[model, size["w"], size["l"], ends] += 1
+    return found
+
+
+def test_schematic_matches_extraction():
+    schematic = devices(SCHEMATIC)
+    assert schematic
+    assert schematic == devices(extract())
+
+
+def test_extraction_check_sees_one_changed_area(tmp_path):
+    changed = tmp_path / "sca_unit.spice"
+    text, count = re.subn(r"\bad=[\d.]+", "ad=0.0600", SCHEMATIC.read_text(), count=1)
+    assert count == 1
+    changed.write_text(text)
+    assert devices(changed) != devices(extract())

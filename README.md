@@ -1,0 +1,69 @@
+# SCA PUF tile for sky130A
+
+A strong physical unclonable function for SKY130 shuttles at 1.8 V. Two
+nominally identical 4x4 arrays of minimum nfet_01v8 devices sink subthreshold
+current from their loads, and a strong-arm comparator turns the difference of
+the two outputs into the response bit for a 16-bit challenge. The plan is the
+subthreshold current array of "Highly Secure Strong PUF based on Nonlinearity
+of MOSFET Subthreshold Operation", section 4.
+
+Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
+and matched with netgen. Only the unit cell `sca_unit` is built so far.
+
+## Commands
+
+    make          # every GDS, extracted netlist and view, into build/
+    make check    # the tests, then the whole sign-off run
+
+`make study` reruns the switch sizing study outside CI (about 5 minutes on
+8 cores), and `.ci/run` is what CI runs: it installs what is missing, then
+calls both commands and prints the open items.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| sky130A kit under `$PDK_ROOT` | models, Magic technology, DRC decks |
+| Magic 8.3 | layout generators, extraction |
+| netgen | LVS |
+| ngspice 45 | benches |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| Tcl, GNU make, patch | generators, build, fault copies |
+| Python 3 with pytest | tests |
+| `signoff` | sign-off |
+
+`signoff` is the sign-off command of this machine, and the project cannot be
+signed off without it. `make check` runs `signoff run signoff/sca_puf.toml`,
+and only a run whose last line is `SIGNOFF PASS` is signed off. While items
+stay on `signoff/pending` the run ends `SIGNOFF OPEN`.
+
+## Unit cell
+
+`sca_unit` holds the stochastic device, nfet_01v8 W 0.42 um L 0.15 um, in
+parallel with an off-leakage switch of six nfet_01v8 segments of L 0.18 um
+in series on the same diffusion strip. The strip shares its top region
+between the stochastic drain and the first switch segment. The cell carries
+its own substrate tap, so it is signed off alone, without a test ring.
+
+| Port | Function |
+|---|---|
+| `top`, `bot` | the cell's two terminals in its column |
+| `g` | stochastic gate, tied to `vss` in the array |
+| `c` | challenge bit, high shorts the stochastic device |
+| `vss` | body and substrate tap |
+
+The cell passes DRC, LVS and extraction. Its switch misses the 2 % limit of
+the specification at ff, 85 C, and the `switch_leakage` row stays open; the
+switch sizing report in `reports/` gives the figures and why.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `cells/` | hand-written SPICE schematics |
+| `layout/lib/` | rule values and painting procedures |
+| `layout/primitives/` | one generator per cell |
+| `benches/` | ngspice decks, the tolerance file and the deck runner |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | tests, own cases, fault patches |
+| `reports/`, `doc/` | study reports and the design review table |
