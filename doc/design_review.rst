@@ -149,9 +149,9 @@ gives.
        the current at ``top``.
      - The bench's figure ``off_ratio_pct`` is the larger of the currents at
        ``top`` and ``bot`` beyond a lone stochastic device with its own drawn
-       junctions. The six-segment switch gives 7.3 % at ``top`` and 0.72 % at
-       ``bot``, so the ``switch_leakage`` row stays on the pending list as
-       unmet.
+       junctions. In the sign-off run the six-segment switch gives 7.3 % at
+       ``top`` and 0.72 % at ``bot`` at ff, 85 C, so the ``switch_leakage``
+       row stays on the pending list as unmet.
      - The ``leakage`` bench with ``off_ratio_pct``, ``worst_top`` and
        ``worst_bot``, and our row ``switch_bot_leakage``, which holds the
        ``bot`` port to 2 %. The switch sizing report records the analysis and

@@ -122,3 +122,60 @@ def test_extraction_check_sees_one_changed_area(tmp_path):
     assert count == 1
     changed.write_text(text)
     assert devices(changed) != devices(extract())
+
+
+@pytest.mark.parametrize("gate_off, fails", [(-0.19, True), (-0.22, False)])
+def test_residue_limit(gate_off, fails, tmp_path):
+    deck = tmp_path / "leakage.sp"
+    text, count = re.subn(r"let gate_off = \S+", f"let gate_off = {gate_off}", DECK.read_text())
+    assert count == 1
+    deck.write_text(text)
+    run, figures = run_bench(SCHEMATIC, tmp_path / "run", deck)
+    if fails:
+        assert run.returncode != 0
+        assert "off_ratio_pct" not in figures
+    else:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert 0.5 < figures["residue_pct"] < 1
+
+
+def test_study_netlist_matches_schematic(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    run = subprocess.run(
+        ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", "6", "0.18", "0.42"],
+        capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    netlist.write_text(run.stdout)
+    assert devices(netlist) == devices(SCHEMATIC)
+
+
+@pytest.mark.parametrize("netlist, fails", [
+    (SCHEMATIC, False),
+    (CASES / "no_stochastic_device.spice", True),
+    (CASES / "garbled_device.spice", True),
+])
+def test_on_state_bench(netlist, fails, tmp_path):
+    run, figures = run_bench(netlist, tmp_path, ROOT / "benches" / "switch_study" / "on_state.sp")
+    if fails:
+        assert run.returncode != 0
+        assert "on_junction_pct" not in figures
+    else:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert 60 < figures["on_junction_pct"] < 80
+
+
+def test_on_state_grows_by_one_inner_node_per_segment(tmp_path):
+    on_state = ROOT / "benches" / "switch_study" / "on_state.sp"
+    figures = {}
+    for segments in (6, 7):
+        netlist = tmp_path / f"cell_{segments}.spice"
+        netlist.write_text(subprocess.run(
+            ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", str(segments), "0.18", "0.42"],
+            capture_output=True, text=True, check=True).stdout)
+        run, found = run_bench(netlist, tmp_path / f"run_{segments}", on_state)
+        assert run.returncode == 0, run.stdout + run.stderr
+        figures[segments] = found["on_junction_pct"]
+
+    run, inner = run_bench(SCHEMATIC, tmp_path / "inner", CASES / "inner_node_junction.sp")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures[7] - figures[6] == pytest.approx(inner["inner_pct"], rel=0.05)

@@ -24,6 +24,12 @@ if i(vreferencebot) <= 0
   quit 1
 end
 let on_junction_pct = 100 * (i(vcelltop) + i(vcellbot) - i(vlone)) / i(vreferencebot)
+
+* the cell holds the lone device's regions and more, so less is an error
+if on_junction_pct < 0
+  echo "error: on_state: the cell draws less junction current than a lone stochastic device"
+  quit 1
+end
 print on_junction_pct
 .endc
 .end
