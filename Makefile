@@ -27,7 +27,7 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# outside CI: the switch sizing study, about 5 minutes on 8 cores
+# outside CI: the switch sizing study, about 7 minutes on 8 cores
 study:
 	benches/switch_study/run
 

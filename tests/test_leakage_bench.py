@@ -179,3 +179,12 @@ def test_on_state_grows_by_one_inner_node_per_segment(tmp_path):
     run, inner = run_bench(SCHEMATIC, tmp_path / "inner", CASES / "inner_node_junction.sp")
     assert run.returncode == 0, run.stdout + run.stderr
     assert figures[7] - figures[6] == pytest.approx(inner["inner_pct"], rel=0.05)
+
+
+# Known miss: ngspice takes an unknown parameter on a subcircuit call without
+# a word, so the device keeps its default length and the run looks clean. On
+# a real cell the hand-check rows of the configuration fail instead.
+@pytest.mark.xfail(strict=True, reason="ngspice ignores a misspelled instance parameter")
+def test_misspelled_parameter_fails(tmp_path):
+    run, figures = run_bench(CASES / "misspelled_length.spice", tmp_path)
+    assert run.returncode != 0

@@ -1,5 +1,5 @@
-# Painting procedures shared by the generators. Lengths are in um and the
-# caller's origin; Magic works in its internal units of one grid step.
+# Painting procedures shared by the generators. Lengths are in um from the
+# caller's origin and are snapped to the 5 nm grid before Magic sees them.
 
 source [file join [file dirname [info script]] rules.tcl]
 
@@ -22,7 +22,7 @@ proc sca::rect {layer x1 y1 x2 y2} {
     sca::magic paint $layer
 }
 
-# Port label on metal1, as the layout check expects every port.
+# Port label on metal1, where sign-off looks for every port
 proc sca::port {name x1 y1 x2 y2} {
     sca::box $x1 $y1 $x2 $y2
     sca::magic label $name c metal1
@@ -75,8 +75,9 @@ proc sca::poly_contact {x y} {
 # sections. Each section is {length segments}: that many gates of the given
 # length in series with no contact between them, so their inner nodes carry
 # the least diffusion the poly spacing allows. A contact sits at both ends and
-# between sections. Returns a dict with the contact spans, each section's gate
-# spans and the strip's extent; the caller wires gates and contacts.
+# between sections, so a device of F fingers is F equal sections. Returns a
+# dict with the contact spans, each section's gate spans and the strip's
+# extent; the caller wires gates and contacts.
 proc sca::strip {type x0 y0 width sections} {
     variable rule
     switch -- $type {

@@ -31,7 +31,7 @@ set half_licon [expr {$sca::rule(licon_size) / 2.0}]
 set gate_y [expr {max($li_high + $sca::rule(li_space) + $sca::rule(li_licon_end) + $half_licon,
                       $y1 + $sca::rule(polycon_diff) + $half_licon,
                       $contact_y + 2 * [sca::via_reach] + $sca::rule(met1_space))}]
-set pad_low [expr {$gate_y - $sca::rule(licon_size) / 2.0 - $sca::rule(licon_poly_end)}]
+set pad_low [expr {$gate_y - $half_licon - $sca::rule(licon_poly_end)}]
 set top_endcap [expr {$y1 + $sca::rule(poly_endcap)}]
 
 lassign [lindex $stochastic_gates 0] gx0 gx1
@@ -42,7 +42,7 @@ set g_pad [sca::via_li_m1 $g_x $gate_y]
 
 set cx0 [lindex $switch_gates 0 0]
 set cx1 [lindex $switch_gates end 1]
-sca::rect poly $cx0 $top_endcap $cx1 [expr {$gate_y + $sca::rule(licon_size) / 2.0 + $sca::rule(licon_poly_end)}]
+sca::rect poly $cx0 $top_endcap $cx1 [expr {$gate_y + $half_licon + $sca::rule(licon_poly_end)}]
 set c_x [sca::snap [expr {($cx0 + $cx1) / 2.0}]]
 sca::poly_contact $c_x $gate_y
 set c_pad [sca::via_li_m1 $c_x $gate_y]
@@ -52,7 +52,7 @@ set top_x [expr {([lindex $top_contact 0] + [lindex $top_contact 1]) / 2.0}]
 set top_pad [sca::via_li_m1 $top_x $contact_y]
 
 # Both bot contacts joined in local interconnect under the strip
-set bar_high [expr {$li_low - $sca::rule(li_space) - 0.005}]
+set bar_high [expr {$li_low - $sca::rule(li_space)}]
 set bar_low [expr {$bar_high - $sca::rule(li_width)}]
 sca::rect locali [lindex $bot_left 0] $bar_low [lindex $bot_left 1] $li_high
 sca::rect locali [lindex $bot_right 0] $bar_low [lindex $bot_right 1] $li_high
@@ -63,8 +63,8 @@ set bot_pad [sca::via_li_m1 $c_x [expr {($bar_low + $bar_high) / 2.0}] 0]
 set tap_gap $sca::rule(diff_space)
 set tap_breadth [expr {$sca::rule(licon_size) + 2 * $sca::rule(licon_diff_end)}]
 set tap_low $bar_low
-set tap_high [expr {$gate_y + $sca::rule(licon_size) / 2.0 + $sca::rule(licon_poly_end)}]
-set tap [sca::ptap [expr {-$tap_gap - $tap_breadth}] $tap_low [expr {$tap_high - $tap_low}] y]
+set tap_high [expr {$gate_y + $half_licon + $sca::rule(licon_poly_end)}]
+sca::ptap [expr {-$tap_gap - $tap_breadth}] $tap_low [expr {$tap_high - $tap_low}] y
 set vss_pad [sca::via_li_m1 [expr {-$tap_gap - $tap_breadth / 2.0}] [expr {($tap_low + $tap_high) / 2.0}]]
 
 # Ports on metal1
@@ -75,7 +75,7 @@ sca::port c {*}$c_pad
 sca::port vss {*}$vss_pad
 
 # Write the layout
-set out [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : [file join $root build gds]}]
+set out [file join $root build gds]
 file mkdir $out
 gds write [file join $out $cell.gds]
 quit -noprompt

@@ -15,7 +15,7 @@ and matched with netgen. Only the unit cell `sca_unit` is built so far.
     make          # every GDS, extracted netlist and view, into build/
     make check    # the tests, then the whole sign-off run
 
-`make study` reruns the switch sizing study outside CI (about 5 minutes on
+`make study` reruns the switch sizing study outside CI (about 7 minutes on
 8 cores), and `.ci/run` is what CI runs: it installs what is missing, then
 calls both commands and prints the open items.
 

@@ -96,8 +96,9 @@ to 2 %, so a leakier switch fails CI while the locked row stays open.
 
 At ss, -40 C neither bench gives a figure we trust. For most stacks with inner
 nodes gmin and source stepping fail, and the leakage bench stops on its
-residue or current check. The runs that finish give figures that change sign
-and move in steps of about 628 %, which is rounding on device currents near
-1e-22 A. At tt, 27 C the 12 and 16 segment stacks at L 0.18 um did not
+residue or current check. The runs that finish are not credible either. The
+single segments of L 0.15 to 0.18 um all give 1380 % at `top`, and the
+on-state figures come in steps of about 628 %, which points at rounding on
+device currents near 1e-22 A. At tt, 27 C the 12 and 16 segment stacks at L 0.18 um did not
 converge either with the present tolerance file. The per-corner tolerance
 rule and the convergence test belong to the hand-model issue.

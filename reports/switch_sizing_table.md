@@ -89,38 +89,38 @@
 | W (um) | L (um) | segments | off_ratio_pct | top (%) | bot (%) | on (%) |
 |---|---|---|---|---|---|---|
 | 4.2 | 1.5 | 1 | 4e+06 | 4e+06 | 3.99e+06 | 5.02e+03 |
-| 0.42 | 0.15 | 1 | 1.38e+03 | 1.38e+03 | 100 | -628 |
-| 0.42 | 0.15 | 4 | no result | Error: Transient op failed, timestep too small | | -2.51e+03 |
-| 0.42 | 0.15 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | -2.51e+03 |
-| 0.42 | 0.15 | 8 | no result | Error: Transient op failed, timestep too small | | -1.88e+03 |
-| 0.42 | 0.15 | 12 | no result | Error: Transient op failed, timestep too small | | -5.65e+03 |
-| 0.42 | 0.15 | 16 | no result | Error: Transient op failed, timestep too small | | -6.28e+03 |
-| 0.42 | 0.17 | 1 | 1.38e+03 | 1.38e+03 | 2.3 | -1.26e+03 |
+| 0.42 | 0.15 | 1 | 1.38e+03 | 1.38e+03 | 100 | no result |
+| 0.42 | 0.15 | 4 | no result | Error: Transient op failed, timestep too small | | no result |
+| 0.42 | 0.15 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
+| 0.42 | 0.15 | 8 | no result | Error: Transient op failed, timestep too small | | no result |
+| 0.42 | 0.15 | 12 | no result | Error: Transient op failed, timestep too small | | no result |
+| 0.42 | 0.15 | 16 | no result | Error: Transient op failed, timestep too small | | no result |
+| 0.42 | 0.17 | 1 | 1.38e+03 | 1.38e+03 | 2.3 | no result |
 | 0.42 | 0.17 | 4 | no result | error: leakage: the stochastic device keeps 2.7678E+06 % of its current at the negative gate | | no result |
-| 0.42 | 0.17 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | -3.77e+03 |
-| 0.42 | 0.17 | 8 | no result | Error: Transient op failed, timestep too small | | -2.51e+03 |
+| 0.42 | 0.17 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
+| 0.42 | 0.17 | 8 | no result | Error: Transient op failed, timestep too small | | no result |
 | 0.42 | 0.17 | 12 | no result | Error: Transient op failed, timestep too small | | 628 |
-| 0.42 | 0.17 | 16 | no result | Error: Transient op failed, timestep too small | | -3.77e+03 |
-| 0.42 | 0.18 | 1 | 1.38e+03 | 1.38e+03 | 96.9 | -628 |
+| 0.42 | 0.17 | 16 | no result | Error: Transient op failed, timestep too small | | no result |
+| 0.42 | 0.18 | 1 | 1.38e+03 | 1.38e+03 | 96.9 | no result |
 | 0.42 | 0.18 | 4 | no result | Error: Transient op failed, timestep too small | | no result |
 | 0.42 | 0.18 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
-| 0.42 | 0.18 | 8 | no result | Error: Transient op failed, timestep too small | | -628 |
+| 0.42 | 0.18 | 8 | no result | Error: Transient op failed, timestep too small | | no result |
 | 0.42 | 0.18 | 12 | no result | Error: Transient op failed, timestep too small | | 1.26e+03 |
-| 0.42 | 0.18 | 16 | no result | Error: Transient op failed, timestep too small | | -3.77e+03 |
+| 0.42 | 0.18 | 16 | no result | Error: Transient op failed, timestep too small | | no result |
 | 0.42 | 0.2 | 1 | 6.4e+03 | 6.4e+03 | 6.03e+03 | 0 |
 | 0.42 | 0.2 | 4 | no result | error: leakage: the stochastic device carries no current at some Vds | | 0 |
-| 0.42 | 0.2 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | -628 |
+| 0.42 | 0.2 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
 | 0.42 | 0.2 | 8 | no result | error: leakage: the stochastic device carries no current at some Vds | | 1.26e+03 |
-| 0.42 | 0.2 | 12 | no result | error: leakage: the stochastic device carries no current at some Vds | | -1.88e+03 |
+| 0.42 | 0.2 | 12 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
 | 0.42 | 0.2 | 16 | no result | error: leakage: the stochastic device carries no current at some Vds | | 3.14e+03 |
-| 0.42 | 0.25 | 1 | 4.49e+05 | 4.48e+05 | 4.49e+05 | -1.26e+03 |
+| 0.42 | 0.25 | 1 | 4.49e+05 | 4.48e+05 | 4.49e+05 | no result |
 | 0.42 | 0.25 | 4 | no result | error: leakage: the stochastic device carries no current at some Vds | | 2.51e+03 |
 | 0.42 | 0.25 | 6 | no result | Error: Transient op failed, timestep too small | | 0 |
-| 0.42 | 0.25 | 8 | no result | error: leakage: the stochastic device carries no current at some Vds | | -1.88e+03 |
+| 0.42 | 0.25 | 8 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
 | 0.42 | 0.25 | 12 | no result | error: leakage: the stochastic device carries no current at some Vds | | 2.06e+06 |
 | 0.42 | 0.25 | 16 | no result | error: leakage: the stochastic device carries no current at some Vds | | 628 |
-| 0.42 | 0.5 | 1 | 1.24e+06 | 1.24e+06 | 1.24e+06 | -1.26e+03 |
-| 0.42 | 0.5 | 4 | no result | Error: Transient op failed, timestep too small | | -1.88e+03 |
+| 0.42 | 0.5 | 1 | 1.24e+06 | 1.24e+06 | 1.24e+06 | no result |
+| 0.42 | 0.5 | 4 | no result | Error: Transient op failed, timestep too small | | no result |
 | 0.42 | 0.5 | 6 | no result | error: leakage: the stochastic device carries no current at some Vds | | no result |
 | 0.42 | 0.5 | 8 | no result | error: leakage: the stochastic device carries no current at some Vds | | 1.26e+03 |
 | 0.42 | 0.5 | 12 | no result | error: leakage: the stochastic device carries no current at some Vds | | 1.88e+03 |
