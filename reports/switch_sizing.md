@@ -81,7 +81,9 @@ Three attempts were recorded in the study run above, all at ff, 85 C:
 The row stays open with 7.26 % as its best figure. A switch that meets 2 %
 needs a segment that leaks less than a sixth of the stochastic device or an
 inner node with far less junction, and the study found neither among the
-thin-oxide nfet_01v8 lengths.
+thin-oxide nfet_01v8 lengths. The rival that the architecture names under its
+risks, with the stochastic gates biased above `vss`, raises the stochastic
+current and so lowers this share, but it is not built and was not simulated.
 
 ## Choice
 
