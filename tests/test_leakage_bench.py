@@ -20,6 +20,24 @@ def run_bench(netlist, folder, deck=DECK):
     return run, figures
 
 
+def outcome(run, figures, figure, fails):
+    if fails:
+        assert run.returncode != 0
+        assert figure not in figures
+        return None
+    assert run.returncode == 0, run.stdout + run.stderr
+    return figures[figure]
+
+
+def study_netlist(segments, path):
+    run = subprocess.run(
+        ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", str(segments), "0.18", "0.42"],
+        capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    path.write_text(run.stdout)
+    return path
+
+
 # Planted shares are of the channel current at 0 V gate. The bench divides by
 # that less what is left at -0.4 V, which raises each figure by about 0.015 %
 # of itself, well inside the tolerances below.
@@ -67,8 +85,7 @@ def test_worst_over_ports(cell, top, bot, tmp_path):
 ])
 def test_bad_input_fails(deck, netlist, tmp_path):
     run, figures = run_bench(CASES / netlist, tmp_path, ROOT / deck)
-    assert run.returncode != 0
-    assert "off_ratio_pct" not in figures
+    outcome(run, figures, "off_ratio_pct", fails=True)
 
 
 def test_real_cell_agrees_with_hand_check(tmp_path):
@@ -131,22 +148,13 @@ def test_residue_limit(gate_off, fails, tmp_path):
     assert count == 1
     deck.write_text(text)
     run, figures = run_bench(SCHEMATIC, tmp_path / "run", deck)
-    if fails:
-        assert run.returncode != 0
-        assert "off_ratio_pct" not in figures
-    else:
-        assert run.returncode == 0, run.stdout + run.stderr
+    outcome(run, figures, "off_ratio_pct", fails)
+    if not fails:
         assert 0.5 < figures["residue_pct"] < 1
 
 
 def test_study_netlist_matches_schematic(tmp_path):
-    netlist = tmp_path / "cell.spice"
-    run = subprocess.run(
-        ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", "6", "0.18", "0.42"],
-        capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    netlist.write_text(run.stdout)
-    assert devices(netlist) == devices(SCHEMATIC)
+    assert devices(study_netlist(6, tmp_path / "cell.spice")) == devices(SCHEMATIC)
 
 
 @pytest.mark.parametrize("netlist, fails", [
@@ -156,22 +164,16 @@ def test_study_netlist_matches_schematic(tmp_path):
 ])
 def test_on_state_bench(netlist, fails, tmp_path):
     run, figures = run_bench(netlist, tmp_path, ROOT / "benches" / "switch_study" / "on_state.sp")
-    if fails:
-        assert run.returncode != 0
-        assert "on_junction_pct" not in figures
-    else:
-        assert run.returncode == 0, run.stdout + run.stderr
-        assert 60 < figures["on_junction_pct"] < 80
+    on_junction = outcome(run, figures, "on_junction_pct", fails)
+    if not fails:
+        assert 60 < on_junction < 80
 
 
 def test_on_state_grows_by_one_inner_node_per_segment(tmp_path):
     on_state = ROOT / "benches" / "switch_study" / "on_state.sp"
     figures = {}
     for segments in (6, 7):
-        netlist = tmp_path / f"cell_{segments}.spice"
-        netlist.write_text(subprocess.run(
-            ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", str(segments), "0.18", "0.42"],
-            capture_output=True, text=True, check=True).stdout)
+        netlist = study_netlist(segments, tmp_path / f"cell_{segments}.spice")
         run, found = run_bench(netlist, tmp_path / f"run_{segments}", on_state)
         assert run.returncode == 0, run.stdout + run.stderr
         figures[segments] = found["on_junction_pct"]
