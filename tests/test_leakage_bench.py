@@ -175,12 +175,11 @@ def test_on_state_grows_by_one_inner_node_per_segment(tmp_path):
     for segments in (6, 7):
         netlist = study_netlist(segments, tmp_path / f"cell_{segments}.spice")
         run, found = run_bench(netlist, tmp_path / f"run_{segments}", on_state)
-        assert run.returncode == 0, run.stdout + run.stderr
-        figures[segments] = found["on_junction_pct"]
+        figures[segments] = outcome(run, found, "on_junction_pct", fails=False)
 
-    run, inner = run_bench(SCHEMATIC, tmp_path / "inner", CASES / "inner_node_junction.sp")
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert figures[7] - figures[6] == pytest.approx(inner["inner_pct"], rel=0.05)
+    run, found = run_bench(SCHEMATIC, tmp_path / "inner", CASES / "inner_node_junction.sp")
+    inner = outcome(run, found, "inner_pct", fails=False)
+    assert figures[7] - figures[6] == pytest.approx(inner, rel=0.05)
 
 
 # Known miss: ngspice takes an unknown parameter on a subcircuit call without

@@ -31,20 +31,19 @@ set half_licon [expr {$sca::rule(licon_size) / 2.0}]
 set gate_y [expr {max($li_high + $sca::rule(li_space) + $sca::rule(li_licon_end) + $half_licon,
                       $y1 + $sca::rule(polycon_diff) + $half_licon,
                       $contact_y + 2 * [sca::via_reach] + $sca::rule(met1_space))}]
-set pad_low [expr {$gate_y - $half_licon - $sca::rule(licon_poly_end)}]
 set top_endcap [expr {$y1 + $sca::rule(poly_endcap)}]
 
 lassign [lindex $stochastic_gates 0] gx0 gx1
-sca::rect poly $gx0 $top_endcap $gx1 $pad_low
 set g_x [expr {($gx0 + $gx1) / 2.0}]
-sca::poly_contact $g_x $gate_y
+set g_poly [sca::poly_contact $g_x $gate_y]
+sca::rect poly $gx0 $top_endcap $gx1 [lindex $g_poly 1]
 set g_pad [sca::via_li_m1 $g_x $gate_y]
 
 set cx0 [lindex $switch_gates 0 0]
 set cx1 [lindex $switch_gates end 1]
-sca::rect poly $cx0 $top_endcap $cx1 [expr {$gate_y + $half_licon + $sca::rule(licon_poly_end)}]
 set c_x [sca::snap [expr {($cx0 + $cx1) / 2.0}]]
-sca::poly_contact $c_x $gate_y
+set c_poly [sca::poly_contact $c_x $gate_y]
+sca::rect poly $cx0 $top_endcap $cx1 [lindex $c_poly 3]
 set c_pad [sca::via_li_m1 $c_x $gate_y]
 
 # Top contact to metal1
@@ -63,7 +62,7 @@ set bot_pad [sca::via_li_m1 $c_x [expr {($bar_low + $bar_high) / 2.0}] 0]
 set tap_gap $sca::rule(diff_space)
 set tap_breadth [expr {$sca::rule(licon_size) + 2 * $sca::rule(licon_diff_end)}]
 set tap_low $bar_low
-set tap_high [expr {$gate_y + $half_licon + $sca::rule(licon_poly_end)}]
+set tap_high [lindex $c_poly 3]
 sca::ptap [expr {-$tap_gap - $tap_breadth}] $tap_low [expr {$tap_high - $tap_low}] y
 set vss_pad [sca::via_li_m1 [expr {-$tap_gap - $tap_breadth / 2.0}] [expr {($tap_low + $tap_high) / 2.0}]]
 
