@@ -3,7 +3,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sca_puf.toml
 CELLS := sca_unit
 
-.PHONY: all gds netlists check test signoff study clean
+# the load that the array study recommends
+LOAD_FINGERS := 64
+
+.PHONY: all gds netlists check test signoff study fit array-study tolerances clean
 
 all: gds netlists
 
@@ -22,7 +25,7 @@ netlists: gds
 check: test signoff
 
 test: all
-	python3 -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
@@ -30,6 +33,22 @@ signoff: all
 # outside CI: the switch sizing study, about 7 minutes on 8 cores
 study:
 	benches/switch_study/run
+
+# outside CI: device sweeps and the hand model's fit, under a minute
+fit:
+	benches/fit/run
+	python3 -m scapuf.fit
+
+# outside CI: the hand model's array study over load sizes, about 20 minutes on 8 cores
+array-study:
+	benches/array_study/study
+
+# outside CI: the tolerance rule on the twin arrays with the chosen load
+tolerances:
+	@mkdir -p build/array_study
+	{ cat cells/sca_unit.spice; tclsh benches/array_study/twin.tcl $(LOAD_FINGERS) 6; } > build/array_study/twin_$(LOAD_FINGERS).spice
+	python3 -m scapuf.tolerance build/array_study/twin_$(LOAD_FINGERS).spice > benches/tolerances.spice.new
+	mv benches/tolerances.spice.new benches/tolerances.spice
 
 clean:
 	rm -rf build

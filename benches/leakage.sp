@@ -96,8 +96,16 @@ let hand_top_pct = 100 * (md / mb + shared)
 let hand_bot_pct = 100 / mb
 let top_1mv_pct = top_pct[0]
 let bot_1mv_pct = bot_pct[0]
-let hand_top_error_pct = 100 * abs(hand_top_pct / top_1mv_pct - 1)
-let hand_bot_error_pct = 100 * abs(hand_bot_pct / bot_1mv_pct - 1)
+
+* a port that carries nothing at all counts as a full miss of the hand check
+let hand_top_error_pct = 100
+if top_1mv_pct > 0
+  let hand_top_error_pct = 100 * abs(hand_top_pct / top_1mv_pct - 1)
+end
+let hand_bot_error_pct = 100
+if bot_1mv_pct > 0
+  let hand_bot_error_pct = 100 * abs(hand_bot_pct / bot_1mv_pct - 1)
+end
 
 print off_ratio_pct worst_top worst_bot residue_pct
 print rk_pct hand_top_pct top_1mv_pct hand_bot_pct bot_1mv_pct

@@ -3,10 +3,10 @@ Design review table
 
 This table gives each finding of the design review (DR1 to DR11) and the first
 case of the second review of the plan (R2-1), with its fix and the test or run
-of this project that covers it. Only the project skeleton, the unit cell
-``sca_unit`` and its ``leakage`` bench are built today, so most findings name
-a part that is not built yet. Severities are those that the design review
-gives.
+of this project that covers it. The project skeleton, the unit cell
+``sca_unit`` with its ``leakage`` bench, and the hand model with its fit,
+tolerance rule and array study are built today, so most findings name a part
+that is not built yet. Severities are those that the design review gives.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +25,14 @@ gives.
      - gmin is set per corner from the summed junction current. A convergence
        test tightens it tenfold at the coldest corner and starts from a second
        point.
-     - Partly handled. One tolerance file (gmin 1e-22 S, abstol 1e-24 A)
-       serves every deck and is adequate for the unit cell at ff, 85 C and
-       tt, 27 C. At the cold corner the ``leakage`` bench does not converge,
-       and its residue check stops it with an error. The per-corner rule and
-       the convergence test of the hand-model issue are not written yet.
+     - Partly handled. ``python3 -m scapuf.tolerance`` sets gmin per
+       temperature from the hand model's load current and the junction count
+       on the outputs, and writes ``benches/tolerances.spice``, which every
+       deck includes. ``benches/convergence/run`` holds the outputs within
+       0.04 mV at tt, tt_low, ss_hot and ff_hot, but at lowv every run falls
+       back to ngspice's transient operating point, a listed miss in
+       ``tests/test_convergence.py``. The simulation cost report gives the
+       figures.
    * - DR2
      - High
      - One ``puf`` run costs 40 to 76 s rather than 15 s, so the sign-off runs
@@ -38,8 +41,11 @@ gives.
      - The 64 challenges are solved by continuation. The cost of one
        operating point is measured per corner before the budget is kept, and
        the budget has a 2-core column.
-     - Not built yet. The measured cost table of the hand-model issue and the
-       timing that each CI run prints will cover it.
+     - Measured, not yet met. The simulation cost report gives 0.23 to 0.47
+       s per point at the warm corners at gmin 1e-18 and projects 3.1 hours
+       on 8 cores for the sign-off runs at that gmin, 91 % of it at the cold
+       corners, whose points all fall back. The timing that each CI run
+       prints will follow the benches.
    * - DR3
      - High
      - At the rising edge of ``clk`` the input pair takes its channel charge
@@ -64,10 +70,12 @@ gives.
        junction term. The load is sized at the slow and cold corners first,
        and the median \|dV\| budget holds at every corner together with the
        flip-rate target of DR11.
-     - Not built yet. The small-array cases with junctions of the hand-model
-       issue, the array sizing study and the ``puf`` rows will cover it. The
-       unit-cell schematic and the ``leakage`` bench already give drawn
-       junction areas.
+     - Partly covered. The small-array cases with drawn junctions hold the
+       hand model within 3.6 mV of ngspice (``tests/test_hand_model.py``),
+       and the array study report gives the outputs and the median \|dV\|
+       for loads of 16 to 2048 fingers at every locked corner. No load meets
+       the median \|dV\| budget at any corner. The ``puf`` rows will cover
+       the rest.
    * - DR5
      - Medium
      - With 64 load fingers the load mismatch gives a fixed dV term of 22 mV
@@ -78,8 +86,11 @@ gives.
        challenge-dependent spread, which needs hundreds to about 1,400
        fingers. The ``puf`` bench prints that spread and each instance's mean
        dV.
-     - Not built yet. The array sizing study and the prints of the ``puf``
-       bench will cover it.
+     - Partly covered. The array study report gives the fixed offset and the
+       challenge-dependent spread for every load size. The arrays' own fixed
+       part keeps their ratio at 1.0 or more at tt for every load, so the 0.3
+       budget is not met by the load alone. The prints of the ``puf`` bench
+       will cover the rest.
    * - DR6
      - Medium
      - With about 60 mV of threshold sigma for a minimum device, an input pair

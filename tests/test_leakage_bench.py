@@ -189,3 +189,10 @@ def test_on_state_grows_by_one_inner_node_per_segment(tmp_path):
 def test_misspelled_parameter_fails(tmp_path):
     run, figures = run_bench(CASES / "misspelled_length.spice", tmp_path)
     assert run.returncode != 0
+
+
+def test_port_without_current_is_a_full_miss_of_the_hand_check(tmp_path):
+    run, figures = run_bench(CASES / "top_2.1_percent.spice", tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures["bot_1mv_pct"] == 0
+    assert figures["hand_bot_error_pct"] == 100

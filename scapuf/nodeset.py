@@ -1,0 +1,27 @@
+"""A second starting point for ngspice: the hand model's solution of the
+twin arrays without mismatch, as a .nodeset line.
+
+Usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE
+"""
+import sys
+from pathlib import Path
+
+from scapuf.fit import read_parameters
+from scapuf.model import Network, read_netlist
+from scapuf.study import TOP, rails
+
+
+def main(arguments):
+    if len(arguments) != 4 or len(arguments[3]) != 16 or set(arguments[3]) - {"0", "1"}:
+        sys.exit("usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE")
+    netlist, corner, vdd, word = Path(arguments[0]), arguments[1], float(arguments[2]), arguments[3]
+    devices = read_netlist(netlist.read_text(), TOP)
+    network = Network(devices, rails(word, vdd))
+    solution = network.solve(read_parameters()[corner])
+    names = sorted(name for name, root in network.root.items() if root not in network.rails)
+    voltages = network.voltages(solution, names)
+    print(".nodeset " + " ".join(f"v({name})={voltages[name][0]:.6g}" for name in names))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,32 @@
+* 1x2 array, m11 and m21 in parallel, two sigma apart each way
+vdd vdd 0 {vdd}
+xload1 vdd 0 out 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.0588 ps=0.70
+xload2 vdd 0 out 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.0588 ps=0.70
+xload3 vdd 0 out 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.0588 ps=0.70
+xload4 vdd 0 out 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.0588 ps=0.70
+xm11 out 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.1197 ps=1.41
+xm21 out 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.70 as=0.1197 ps=1.41
+
+.control
+let base = @m.xload1.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base + 0.000
+alter @m.xload1.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let base = @m.xload2.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base + 0.000
+alter @m.xload2.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let base = @m.xload3.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base + 0.000
+alter @m.xload3.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let base = @m.xload4.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base + 0.000
+alter @m.xload4.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let base = @m.xm11.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base - 0.110
+alter @m.xm11.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let base = @m.xm21.msky130_fd_pr__nfet_01v8[delvto]
+let shifted = base + 0.110
+alter @m.xm21.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+op
+print v(out)
+.endc
+.end

@@ -1,0 +1,226 @@
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scapuf import fit
+from scapuf.model import (ConvergenceError, Network, SmallArray, bracketed_root, parallel_output, read_netlist, series_output,
+                          square_output, worst_disagreement)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+UNIT = ROOT / "cells" / "sca_unit.spice"
+AGREEMENT = 0.005
+CORNERS = {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 85, 1.71), "ff_hot": ("ff", 85, 1.89),
+           "ss_cold": ("ss", -40, 1.71), "ff_cold": ("ff", -40, 1.89)}
+ARRAYS = sorted(path.stem for path in CASES.glob("array_*.sp") if path.stem != "array_2x1_hidden_shift")
+PRINTED = re.compile(r"^v\((\w+)\) = (\S+)\s*$", re.MULTILINE)
+SHIFT = re.compile(r"^let shifted = base ([+-]) (\S+)\nalter @m\.(\S+)\.msky130_fd_pr__nfet_01v8\[delvto\] = "
+                   r"\$&shifted$", re.MULTILINE)
+RAIL = re.compile(r"^v\w* (\w+) 0 (\S+)$", re.MULTILINE)
+
+# ngspice falls back to its transient operating point on these cases, so
+# they have no simulated figure to compare with (design review GR1)
+FALLBACKS = {
+    "ss_cold": ["array_1x2_high", "array_2x1_high", "array_2x1_low", "array_2x1_split", "array_2x2_high",
+                "array_2x2_low", "array_2x2_mixed", "array_cells_2x2"],
+    "ff_cold": ["array_2x1_high", "array_2x1_split", "array_2x2_high", "array_2x2_mixed", "array_cells_2x2"],
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def read_printed(log):
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("v("):
+            match = PRINTED.fullmatch(line.strip())
+            if not match:
+                raise SimulationError(f"unreadable line {line!r}")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"unreadable value in {line!r}") from None
+    if not found:
+        raise SimulationError("no node voltage printed")
+    return found
+
+
+def simulate(case, corner, folder):
+    process, temperature, vdd = CORNERS[corner]
+    run = subprocess.run([ROOT / "benches" / "run_deck", CASES / f"{case}.sp", UNIT, process, str(temperature),
+                          str(vdd), folder], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SimulationError(run.stdout + run.stderr)
+    if "Transient op started" in run.stdout:
+        raise SimulationError("ngspice fell back to its transient operating point")
+    return read_printed(run.stdout)
+
+
+def read_case(case, vdd):
+    text = (CASES / f"{case}.sp").read_text()
+    netlist = text.split(".control")[0]
+    devices = read_netlist(UNIT.read_text() + netlist)
+    shifts = {name: float(value) * (1 if sign == "+" else -1) for sign, value, name in SHIFT.findall(text)}
+    unknown = set(shifts) - {device.name for device in devices}
+    if unknown:
+        raise ValueError(f"shifts of unknown devices {sorted(unknown)}")
+    rails = {"0": 0.0}
+    for node, value in RAIL.findall(netlist):
+        rails[node] = vdd if value == "{vdd}" else float(value)
+    return devices, shifts, rails
+
+
+def model(case, corner, printed):
+    parameters = fit.read_parameters()[corner]
+    devices, shifts, rails = read_case(case, CORNERS[corner][2])
+    network = Network(devices, rails)
+    solution = network.solve(parameters, [[shifts.get(device.name, 0.0) for device in devices]])
+    return {node: values[0] for node, values in network.voltages(solution, printed).items()}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("arrays")
+    jobs = [(case, corner) for case in ARRAYS + ["array_2x1_hidden_shift"] for corner in CORNERS]
+
+    def attempt(job):
+        try:
+            return simulate(*job, folder / f"{job[0]}_{job[1]}")
+        except SimulationError as error:
+            return error
+
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        return dict(zip(jobs, pool.map(attempt, jobs)))
+
+
+def agreement_cases():
+    for corner in CORNERS:
+        for case in ARRAYS:
+            marks = []
+            if case in FALLBACKS.get(corner, []):
+                marks = [pytest.mark.xfail(strict=True, raises=SimulationError,
+                                           reason="ngspice falls back to its transient operating point")]
+            yield pytest.param(case, corner, marks=marks, id=f"{case}-{corner}")
+
+
+@pytest.mark.parametrize("case, corner", list(agreement_cases()))
+def test_model_agrees_with_ngspice(case, corner, simulated):
+    result = simulated[case, corner]
+    if isinstance(result, Exception):
+        raise result
+    node, difference = worst_disagreement(model(case, corner, result), result)
+    assert difference <= AGREEMENT, f"{node} differs by {1000 * difference:.2f} mV"
+
+
+def test_hidden_shift_just_past_agreement(simulated):
+    # the case carries a load shift written as an absolute delvto, which the
+    # model's reading of shifts does not take
+    result = simulated["array_2x1_hidden_shift", "tt"]
+    if isinstance(result, Exception):
+        raise result
+    node, difference = worst_disagreement(model("array_2x1_hidden_shift", "tt", result), result)
+    assert node == "out"
+    assert AGREEMENT < difference < 1.3 * AGREEMENT
+
+
+@pytest.mark.parametrize("modelled, simulated, node, volts", [
+    ({"out": 0.100, "x": 0.050}, {"out": 0.101, "x": 0.054}, "x", 0.004),
+    ({"out": 0.100, "x": 0.050}, {"out": 0.104, "x": 0.051}, "out", 0.004),
+])
+def test_worst_disagreement_in_both_orders(modelled, simulated, node, volts):
+    found, difference = worst_disagreement(modelled, simulated)
+    assert found == node
+    assert difference == pytest.approx(volts)
+
+
+@pytest.mark.parametrize("simulated_out, agrees", [(0.10501, False), (0.10499, True)])
+def test_agreement_limit(simulated_out, agrees):
+    _, difference = worst_disagreement({"out": 0.100}, {"out": simulated_out})
+    assert (difference <= AGREEMENT) == agrees
+
+
+@pytest.mark.parametrize("modelled, simulated", [
+    ({"out": 0.1}, {"out": 0.1, "x": 0.05}),
+    ({"out": 0.1}, {}),
+    ({"out": float("nan")}, {"out": 0.1}),
+])
+def test_disagreement_needs_both_solutions(modelled, simulated):
+    with pytest.raises(ValueError):
+        worst_disagreement(modelled, simulated)
+
+
+@pytest.mark.parametrize("log", ["v(out) = 1.2e-01x", "v(out) = \n", "nothing printed here"])
+def test_garbled_log_fails(log):
+    with pytest.raises(SimulationError):
+        read_printed(log)
+
+
+def small_array(case, vdd):
+    devices, shifts, _ = read_case(case, vdd)
+    loads = [device for device in devices if device.name.startswith("xload")]
+    stochastic = {device.name[1:]: device for device in devices if not device.name.startswith("xload")}
+    region = lambda device: (device.drain_area, device.drain_perimeter, device.source_area, device.source_perimeter)
+    return SmallArray(tuple(shifts.get(device.name, 0.0) for device in loads), tuple(region(device) for device in loads),
+                      {name: shifts.get("x" + name, 0.0) for name in stochastic},
+                      {name: region(device) for name, device in stochastic.items()})
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot", "ss_cold"])
+@pytest.mark.parametrize("case, solver", [
+    ("array_1x2_split", parallel_output),
+    ("array_2x1_low", series_output),
+    ("array_2x1_split", series_output),
+    ("array_2x2_mixed", square_output),
+])
+def test_bracketed_solvers_match_newton(case, solver, corner):
+    parameters = fit.read_parameters()[corner]
+    vdd = CORNERS[corner][2]
+    devices, shifts, rails = read_case(case, vdd)
+    network = Network(devices, rails)
+    solution = network.solve(parameters, [[shifts.get(device.name, 0.0) for device in devices]])
+    newton = network.voltages(solution, ["out"])["out"][0]
+    assert solver(parameters, vdd, small_array(case, vdd)) == pytest.approx(newton, abs=1e-6)
+
+
+def test_newton_raises_when_it_cannot_settle():
+    parameters = fit.read_parameters()["tt"]
+    devices, shifts, rails = read_case("array_2x2_mixed", 1.8)
+    with pytest.raises(ConvergenceError):
+        Network(devices, rails).solve(parameters, iterations=2)
+
+
+def test_bracketed_solver_raises_without_a_root():
+    with pytest.raises(ConvergenceError):
+        bracketed_root(lambda voltage: 1e-15, 0.0, 1.8, "a current that never balances")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("x1 a 0 b 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 pd=1 as=0.1\n", "no ps"),
+    ("x1 a 0 b 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1 pd=1 as=0.1 ps=1\n", "W 1.0"),
+    ("x1 a 0 b 0 nokit_nfet w=0.42 l=0.15\n", "unknown subcircuit"),
+    (".subckt half a b\nx1 a 0 b 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 pd=1 as=0.1 ps=1\n", "no .ends"),
+])
+def test_bad_netlist_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_netlist(text)
+
+
+def test_unfitted_length_fails():
+    parameters = fit.read_parameters()["tt"]
+    devices = read_netlist("x1 vdd 0 out 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1 pd=1 as=0.1 ps=1\n"
+                           "x2 out 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 pd=1 as=0.1 ps=1\n")
+    with pytest.raises(ValueError, match="L 0.5"):
+        Network(devices, {"0": 0.0, "vdd": 1.8}).solve(parameters)
+
+
+def test_case_names_match_the_netlist():
+    for case in ARRAYS:
+        devices, shifts, _ = read_case(case, 1.8)
+        assert shifts and set(shifts) <= {device.name for device in devices}

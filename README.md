@@ -8,16 +8,24 @@ subthreshold current array of "Highly Secure Strong PUF based on Nonlinearity
 of MOSFET Subthreshold Operation", section 4.
 
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
-and matched with netgen. Only the unit cell `sca_unit` is built so far.
+and matched with netgen. The unit cell `sca_unit` and the hand model that sizes
+the arrays are built so far.
 
 ## Commands
 
     make          # every GDS, extracted netlist and view, into build/
     make check    # the tests, then the whole sign-off run
 
-`make study` reruns the switch sizing study outside CI (about 7 minutes on
-8 cores), and `.ci/run` is what CI runs: it installs what is missing, then
-calls both commands and prints the open items.
+`.ci/run` is what CI runs: it installs what is missing, then calls both
+commands and prints the open items. Four targets run outside CI and rewrite
+committed results.
+
+| Target | Writes | Time on 8 cores |
+|---|---|---|
+| `make study` | the switch sizing table | about 7 minutes |
+| `make fit` | the device sweeps and the hand model's parameters | under a minute |
+| `make array-study` | the array study tables for both gate modes | about 40 minutes |
+| `make tolerances` | `benches/tolerances.spice` for the chosen load | about 2 minutes |
 
 ## Tools
 
@@ -29,7 +37,7 @@ calls both commands and prints the open items.
 | ngspice 45 | benches |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | Tcl, GNU make, patch | generators, build, fault copies |
-| Python 3 with pytest | tests |
+| Python 3 with pytest, NumPy and SciPy | tests, hand model, fit |
 | `signoff` | sign-off |
 
 `signoff` is the sign-off command of this machine, and the project cannot be
@@ -56,6 +64,18 @@ The cell passes DRC, LVS and extraction. Its switch misses the 2 % limit of
 the specification at ff, 85 C, and the `switch_leakage` row stays open; the
 switch sizing report in `reports/` gives the figures and why.
 
+## Hand model
+
+`scapuf/model.py` solves equation 1 of the paper for every device of an
+array, with a junction for each drawn drain and source, and reads the same
+SPICE netlists as ngspice. Its parameters are fitted to the kit's nfet_01v8
+at every locked process and temperature (device fit report), and it agrees
+with ngspice within 5 mV on the small arrays wherever ngspice converges. The
+array study report uses it to size the load, and the tolerance rule uses it
+to set gmin per temperature. At ss and ff at -40 C ngspice falls back to its
+transient operating point on most arrays, so the cold corners have no
+ngspice operating point yet.
+
 ## Folders
 
 | Folder | Contents |
@@ -63,7 +83,8 @@ switch sizing report in `reports/` gives the figures and why.
 | `cells/` | hand-written SPICE schematics |
 | `layout/lib/` | rule values and painting procedures |
 | `layout/primitives/` | one generator per cell |
-| `benches/` | ngspice decks, the tolerance file and the deck runner |
+| `benches/` | ngspice decks, the tolerance file, the deck runner and the study scripts |
+| `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests, own cases, fault patches |
 | `reports/`, `doc/` | study reports and the design review table |

@@ -5,7 +5,9 @@ in series on the stochastic device's diffusion strip, sharing its top region.
 At ff, 85 C it adds 7.26 % of the stochastic current at `top` and 0.72 % at
 `bot`, so the specification's 2 % limit is missed at `top` and the
 `switch_leakage` row stays open. This report gives the figure, the study that
-chose the size, and why no nfet_01v8 stack reaches 2 %.
+chose the size, and why no nfet_01v8 stack reaches 2 %. The figures here come
+from runs at gmin 1e-22. With the per-temperature tolerances that the hand
+model's rule set later (gmin 1e-15 at 85 C), the sign-off run gives 7.27 %.
 
 ## The figure
 

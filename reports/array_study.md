@@ -1,0 +1,136 @@
+# Array study of the load size
+
+The load of each array is a block of N minimum nfet_01v8 fingers between
+`vdd` and the output, gated by the rail `vg`. This study uses the hand model
+(device fit report) to predict, for N from 16 to 2048, the output common
+mode, the median |dV| between the twin outputs, the challenge-dependent
+spread of dV and the fixed offset of each instance, at every locked corner.
+It recommends 64 fingers. No load size meets the budgets of the
+architecture's Budgets section at any corner, ss_cold included, because the
+arrays' own mismatch and the junction leakage set both figures whatever the
+load.
+
+## Method
+
+`benches/array_study/study` (`make array-study`) writes the schematic twin
+arrays for each N with `twin.tcl`, six-segment switches and footers and the
+drawn junctions of our layout, and runs `python3 -m scapuf.study`. The
+figures below come from that run. It draws 100 instances with fixed seeds and
+solves each at the 64 committed challenges and at the all-ones challenge and
+a challenge with one zero per column, which set the ends of the output range.
+An instance keeps its array devices and its first load fingers at every N,
+so the columns compare the same instances.
+
+Every device gets a threshold shift from the kit's mismatch, drawn with the
+sigma that `benches/mismatch/run` measured on the kit's `delvto` at tt, 27 C:
+
+| Geometry | Devices | Sigma of delvto (mV) | Sigma of log10 I at Vgs = 0 (decades) |
+|---|---|---|---|
+| W 0.42 L 0.15 | 500 | 55.9 | 0.68 |
+| W 0.42 L 0.18 | 100 | 45.5 | 0.65 |
+
+The same run gives 56.9 mV and 1.01 decades at ss, -40 C and 56.9 mV and
+0.55 decades at ff, 85 C for the minimum device, so the shift itself does not
+change with the corner and the current spread follows the slope S. The
+instances keep their shifts across corners, as a kit mismatch sample does in
+one ngspice run.
+
+The fixed offset is the sigma over instances of each instance's mean dV over
+the 64 challenges, and the challenge spread is the rms over instances of the
+sigma of dV about that mean. Flips count the responses sign(dV) that differ
+from the same instance at its own process at 1.8 V and 27 C. They leave out
+the comparator, so they are a lower bound for the intra-class distance.
+
+## Results with grounded gates
+
+The full table is the array study table in this folder. These rows carry the
+decision.
+
+| Load | Corner | Common mode (mV) | Median \|dV\| (mV) | Spread (mV) | Fixed (mV) | Fixed / spread | Flips mean (worst) (%) |
+|---|---|---|---|---|---|---|---|
+| 16 | tt | 109 | 15.8 | 13.1 | 21.3 | 1.62 | |
+| 64 | tt | 143 | 10.9 | 11.5 | 13.8 | 1.20 | |
+| 256 | tt | 164 | 6.4 | 7.5 | 7.8 | 1.04 | |
+| 2048 | tt | 175 | 2.0 | 2.1 | 2.4 | 1.15 | |
+| 16 | ss_cold | 71 | 15.9 | 8.1 | 23.1 | 2.86 | 5.8 (39.1) |
+| 64 | ss_cold | 95 | 11.7 | 7.0 | 17.2 | 2.44 | 8.2 (65.6) |
+| 256 | ss_cold | 110 | 8.2 | 4.6 | 11.0 | 2.42 | 8.1 (78.1) |
+| 2048 | ss_cold | 117 | 3.1 | 1.4 | 4.6 | 3.25 | 7.4 (96.9) |
+| 16 | ss_hot | 7 | 3.0 | 1.7 | 5.1 | 2.92 | 0.5 (20.3) |
+| 64 | ss_hot | 15 | 2.7 | 0.8 | 5.1 | 6.87 | 4.7 (100) |
+| 2048 | ss_hot | 26 | 0.9 | 0.01 | 1.1 | 116 | 5.8 (100) |
+| 16 | ff_hot | 123 | 14.4 | 10.3 | 19.4 | 1.89 | 18.0 (57.8) |
+| 64 | ff_hot | 163 | 8.8 | 8.6 | 11.4 | 1.33 | 16.5 (54.7) |
+| 2048 | ff_hot | 201 | 1.4 | 1.2 | 1.7 | 1.50 | 23.4 (64.1) |
+
+Against the budgets:
+
+- The median |dV| budget is 25 mV, five times the comparator's 5 mV design
+  offset. The best load reaches 16 mV at tt and ss_cold, 14 mV at ff_hot and
+  3 mV at ss_hot. Only ff_cold passes, at 24 to 28 mV for every load.
+- The fixed offset budget is 0.3 times the challenge spread. The ratio is 1.0
+  or more at tt for every load and 2.2 or more at ss_cold. A larger load
+  removes its own mismatch, but the arrays' own mean dV over the challenges
+  stays, and it is as large as the spread. The architecture's estimate of
+  hundreds to 1,400 fingers counted only the load.
+- The median |dV| falls as N grows, from 16 to 2 mV at tt, together with
+  the challenge spread. This study has not yet traced why.
+- At ss_hot the junctions carry most of the current, the outputs sit at 7 to
+  26 mV and the challenge spread is below 2 mV for every load.
+- Flips against the own reference average 5 to 13 % at ss_cold and 17 to 25
+  % at ff_hot for every load, against the 8 % limit of the intra-class row
+  before any comparator offset. At ff_hot this agrees with the exploration's
+  18.8 % in the architecture's Gate rail section. At ss_hot the model gives
+  0.5 to 6.4 %, where the exploration gave 15 % on five instances.
+- The outputs stay between 0.7 and 340 mV at every load and corner, inside
+  the comparator's planned input range of 0 to 0.5 V.
+
+## Recommendation
+
+We recommend 64 fingers. No load meets the budgets, so the choice weighs
+what the load can still change. From 16 to 64 fingers the fixed-offset ratio
+at tt falls from 1.62 to 1.20, close to the floor of about 1.04 that the
+arrays themselves set, while the median |dV| keeps 70 % of its best value.
+Beyond 64 fingers the ratio hardly improves and the median |dV| keeps
+falling. The cost per operating point grows with the load as well (design
+review GR3: 8 times at 256 fingers and 20 times at 512), and the tolerance
+rule tightens gmin with every finger on the output. 64 fingers were measured
+at 0.29 s per point at tt (simulation cost report).
+
+The grounded-gate arrays therefore miss the median |dV| and fixed-offset
+budgets at any load, and are expected to miss the intra-class row at ss_cold
+and ff_hot. The biased rival's section below gives the same figures with `vg`
+at 0.3 V.
+
+## The biased rival
+
+The same run solves the arrays with `vg` at 0.3 V, still with six-segment
+switches and footers, and writes the rival's table in this folder.
+
+| Load | Corner | Common mode (mV) | Median \|dV\| (mV) | Spread (mV) | Fixed / spread | Flips mean (worst) (%) |
+|---|---|---|---|---|---|---|
+| 16 | tt | 141 | 27.3 | 33.2 | 0.75 | |
+| 64 | tt | 182 | 27.1 | 34.2 | 0.65 | |
+| 2048 | tt | 280 | 25.4 | 35.0 | 0.50 | |
+| 16 | ss_cold | 112 | 28.5 | 33.7 | 0.78 | 2.7 (9.4) |
+| 64 | ss_cold | 143 | 28.5 | 35.0 | 0.70 | 3.1 (14.1) |
+| 16 | ss_hot | 131 | 22.4 | 26.3 | 0.88 | 5.8 (21.9) |
+| 64 | ss_hot | 172 | 19.6 | 25.6 | 0.70 | 4.9 (18.8) |
+| 2048 | ss_hot | 231 | 4.4 | 10.6 | 0.45 | 11.5 (53.1) |
+| 64 | ff_hot | 217 | 25.4 | 33.1 | 0.61 | 2.0 (10.9) |
+
+The bias lifts the channel currents above the junctions, so the rival keeps a
+median |dV| of 24 to 29 mV at tt, the cold corners and ff_hot for every
+load, close to the 25 mV budget, and its flips fall to 1 to 3 % there. ss_hot
+is its weak corner: the median |dV| falls from 22 mV at 16 fingers to 4 mV at
+2048, and the flips rise from 5 to 12 %. The fixed-offset ratio falls from
+0.88 to 0.45 with the load, still above 0.3. The outputs reach 540 to 585 mV
+at ff_cold, above the comparator's planned 0 to 0.5 V, for every load.
+
+For the rival, too, 64 fingers keep most of the median |dV| at ss_hot (19.6
+mV, against 22.4 mV at 16 fingers) and lower the ratio. A single-segment
+switch and footer, which the architecture allows the rival, were not
+studied.
+
+## Second simulation
+
