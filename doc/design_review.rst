@@ -71,7 +71,7 @@ that is not built yet. Severities are those that the design review gives.
        and the median \|dV\| budget holds at every corner together with the
        flip-rate target of DR11.
      - Partly covered. The small-array cases with drawn junctions hold the
-       hand model within 3.6 mV of ngspice (``tests/test_hand_model.py``),
+       hand model within 3.5 mV of ngspice (``tests/test_hand_model.py``),
        and the array study report gives the outputs and the median \|dV\|
        for loads of 16 to 2048 fingers at every locked corner. No load meets
        the median \|dV\| budget at any corner. The ``puf`` rows will cover

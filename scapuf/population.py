@@ -1,7 +1,7 @@
 """The hand model against an ngspice population of the twin arrays, instance
 by instance, from the delvto that ngspice drew for every device.
 
-Usage: python3 -m scapuf.population CORNER VDD NETLIST OUTPUTS DELVTO
+Usage: python3 -m scapuf.population CORNER VDD GMIN NETLIST OUTPUTS DELVTO
 """
 import sys
 from pathlib import Path
@@ -25,9 +25,9 @@ class PopulationError(RuntimeError):
 def read_table(path, columns):
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
         words = line.split()
+        if not words or line.startswith("#") or words[0] == "seed":
+            continue
         if len(words) != columns:
             raise PopulationError(f"{path}:{number}: {len(words)} fields, not {columns}")
         rows.append(words)
@@ -36,7 +36,7 @@ def read_table(path, columns):
     return rows
 
 
-def compare(corner_name, vdd, netlist, outputs, delvto):
+def compare(corner_name, vdd, gmin, netlist, outputs, delvto):
     corner = read_parameters()[corner_name]
     process = corner_name.split("_")[0]
     devices = read_netlist(Path(netlist).read_text(), TOP)
@@ -53,8 +53,13 @@ def compare(corner_name, vdd, netlist, outputs, delvto):
         raise PopulationError(f"{delvto}: a device has no delvto")
 
     simulated = {}
-    for seed, challenge, outa, outb, fallback in read_table(outputs, 5):
-        simulated[int(seed), int(challenge)] = (float(outa), float(outb), fallback == "1")
+    for seed, challenge, run_gmin, outa, outb, fallback in read_table(outputs, 6):
+        if float(run_gmin) != gmin:
+            continue
+
+        # a point that fell back, failed or never ran is not compared
+        unsolved = fallback != "0" or "nan" in (outa, outb)
+        simulated[int(seed), int(challenge)] = (np.nan, np.nan, True) if unsolved else (float(outa), float(outb), False)
     challenges = sorted({challenge for _, challenge in simulated})
     words = read_challenges()
 
@@ -72,9 +77,9 @@ def compare(corner_name, vdd, netlist, outputs, delvto):
 
 
 def main(arguments):
-    if len(arguments) != 5:
-        raise PopulationError("usage: python3 -m scapuf.population CORNER VDD NETLIST OUTPUTS DELVTO")
-    rows = compare(arguments[0], float(arguments[1]), *arguments[2:])
+    if len(arguments) != 6:
+        raise PopulationError("usage: python3 -m scapuf.population CORNER VDD GMIN NETLIST OUTPUTS DELVTO")
+    rows = compare(arguments[0], float(arguments[1]), float(arguments[2]), *arguments[3:])
     kept = rows[rows[:, 0] == 0]
     print(f"points = {len(rows)}")
     print(f"fallbacks = {len(rows) - len(kept)}")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from scapuf import fit
+from scapuf.population import PopulationError, compare
 from scapuf.model import (ConvergenceError, Network, SmallArray, bracketed_root, parallel_output, read_netlist, series_output,
                           square_output, worst_disagreement)
 
@@ -224,3 +225,54 @@ def test_case_names_match_the_netlist():
     for case in ARRAYS:
         devices, shifts, _ = read_case(case, 1.8)
         assert shifts and set(shifts) <= {device.name for device in devices}
+
+
+def twin_netlist(folder):
+    netlist = folder / "twin.spice"
+    twin = subprocess.run(["tclsh", ROOT / "benches" / "array_study" / "twin.tcl", "64", "6"],
+                          capture_output=True, text=True, check=True).stdout
+    netlist.write_text(UNIT.read_text() + twin)
+    return netlist
+
+
+def population(corner, vdd, gmin, tmp_path):
+    netlist = twin_netlist(tmp_path)
+    data = ROOT / "benches" / "array_study"
+    rows = compare(corner, vdd, gmin, netlist, data / f"population_{corner}.txt",
+                   data / f"population_{corner}_delvto.txt")
+    kept = rows[rows[:, 0] == 0]
+    assert len(kept) >= 100, f"only {len(kept)} ngspice points to compare"
+    return kept[:, 1] - kept[:, 2], kept[:, 3] - kept[:, 4]
+
+
+def test_model_population_agrees_with_ngspice_at_tt(tmp_path):
+    # medians, since three points at gmin 1e-20 are false ngspice solutions
+    simulated, modelled = population("tt", 1.8, 1e-20, tmp_path)
+    assert np.median(np.abs(simulated - modelled)) < 0.001
+    assert np.mean(np.sign(simulated) == np.sign(modelled)) > 0.95
+    assert np.median(np.abs(modelled)) == pytest.approx(np.median(np.abs(simulated)), rel=0.1)
+
+
+# Known miss (design review GR1): at ss, -40 C ngspice falls back or is held
+# by gmin at every point, so there is no population to compare with.
+@pytest.mark.xfail(strict=True, reason="no settled ngspice point at ss, -40 C")
+def test_model_population_agrees_with_ngspice_at_ss_cold(tmp_path):
+    simulated, modelled = population("ss_cold", 1.71, 1e-16, tmp_path)
+    assert np.median(np.abs(simulated - modelled)) < 0.001
+
+
+@pytest.mark.parametrize("file, edit", [
+    ("outputs", lambda text: text.replace("\n1 3 ", "\n1 3 extra ", 1)),
+    ("outputs", lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("2 5 "))),
+    ("delvto", lambda text: text.replace("xtwin.xloada1 ", "xtwin.xloadz1 ", 1)),
+    ("delvto", lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("3 xtwin.xloadb7 "))),
+    ("delvto", lambda text: ""),
+])
+def test_garbled_population_fails(file, edit, tmp_path):
+    data = ROOT / "benches" / "array_study"
+    paths = {"outputs": data / "population_tt.txt", "delvto": data / "population_tt_delvto.txt"}
+    changed = tmp_path / f"{file}.txt"
+    changed.write_text(edit(paths[file].read_text()))
+    paths[file] = changed
+    with pytest.raises(PopulationError):
+        compare("tt", 1.8, 1e-20, twin_netlist(tmp_path), paths["outputs"], paths["delvto"])

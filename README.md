@@ -27,6 +27,11 @@ committed results.
 | `make array-study` | the array study tables for both gate modes | about 40 minutes |
 | `make tolerances` | `benches/tolerances.spice` for the chosen load | about 2 minutes |
 
+The scripts that the reports name, `benches/mismatch/run`,
+`benches/array_study/population`, `benches/sim_cost/run` and
+`benches/convergence/run`, also run outside CI. The tests run the
+convergence script at tt and lowv.
+
 ## Tools
 
 | Tool | Used for |

@@ -134,3 +134,36 @@ studied.
 
 ## Second simulation
 
+`benches/array_study/population` drew 12 instances of the twin arrays with
+64 fingers from the kit's mismatch models in ngspice (seeds 1 to 12), solved
+the first 16 committed challenges, and printed every device's `delvto`. The
+data files `population_tt.txt` and `population_ss_cold.txt` in
+`benches/array_study/` hold the outputs, and the files ending in `_delvto`
+hold the shifts.
+`python3 -m scapuf.population` solves the very same instances with the hand
+model, after taking off the `delvto` that the process corner gives a device
+without mismatch (62.2 mV at ss for the minimum device).
+
+At tt, 27 C, with gmin 1e-20, 5 of the 192 points fell back to the transient
+operating point. Three more printed an output near 0 V without any fallback
+note. Solved again at the rule's gmin of 1e-18, those three agree with the
+model within 0.9 mV, so they were false ngspice points. On the other 184:
+
+| Figure | ngspice | Hand model |
+|---|---|---|
+| Median \|dV\| (mV) | 11.5 | 11.2 |
+| Sigma of dV (mV) | 15.8 | 15.6 |
+| Output difference, median (worst) (mV) | 0.52 (3.5) | |
+| dV difference, median, 95th percentile, worst (mV) | 0.27, 0.82, 2.7 | |
+| Sign of dV in agreement | 184 of 184 | |
+
+At ss, -40 C the ngspice population gives nothing to compare. At gmin
+1e-24, 177 points fell back, 13 did not finish within 20 minutes and the two
+that converged print dV = 0. At 1e-16, 155 points converge, but at outputs
+about 91 mV below the model's and with a median |dV| of 3.6 mV against the
+model's 14.2 mV, which is the gmin current of the architecture's Tolerances
+section rather than the circuit. The check at the cold corner is therefore a
+listed miss, and the cold rows of this study rest on the model alone, backed
+by the small-array cases at ss, -40 C where ngspice converges (device fit
+report).
+
