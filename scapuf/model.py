@@ -279,22 +279,16 @@ class Network:
             return -1, self.rails[root]
         return self.index[root], 0.0
 
-    def solve(self, corner, shifts=None, start=None, iterations=200, rails=None):
+    def solve(self, corner, shifts=None, iterations=200):
         """Free-node voltages for a batch of instances. shifts has one row
-        of threshold shifts per instance in the order of the devices. rails
-        may give other values to the rails, as long as no switch changes."""
-        if rails:
-            for name, value in rails.items():
-                if name not in self.rails or (value >= ON_GATE) != (self.rails[name] >= ON_GATE):
-                    raise ValueError(f"rail {name} at {value} V changes the network")
-            self.rails.update(rails)
+        of threshold shifts per instance in the order of the devices."""
         count = len(self.devices)
         shifts = np.zeros((1, count)) if shifts is None else np.atleast_2d(np.asarray(shifts, dtype=float))
         if shifts.shape[1] != count:
             raise ValueError(f"{shifts.shape[1]} shifts for {count} devices")
         batch = shifts.shape[0]
         size = len(self.free)
-        voltage = np.full((batch, size), 0.05) if start is None else np.array(np.broadcast_to(start, (batch, size)))
+        voltage = np.full((batch, size), 0.05)
         if size == 0:
             return voltage
 
