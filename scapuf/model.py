@@ -259,9 +259,6 @@ class Network:
         self.free = sorted({root for root in self.root.values() if root not in self.rails})
         self.index = {node: k for k, node in enumerate(self.free)}
 
-        conducting = [k for k, device in enumerate(self.devices) if self.rails[device.gate] < ON_GATE]
-        self.conducting = np.array(conducting, dtype=int)
-
     def voltages(self, solution, names):
         """{name: voltages over the batch} for named nodes of a solution."""
         found = {}
@@ -309,8 +306,9 @@ class Network:
         """Channels grouped by terminals, so that the fingers of a load are
         one element, and the junction regions summed on each free node."""
         groups = {}
-        for k in self.conducting:
-            device = self.devices[k]
+        for k, device in enumerate(self.devices):
+            if self.rails[device.gate] >= ON_GATE:
+                continue
             key = (self.root[device.drain], device.gate, self.root[device.source], device.length)
             if key[0] != key[2]:
                 groups.setdefault(key, []).append(k)

@@ -35,14 +35,14 @@ def terminals(network, node):
                for device in network.devices)
 
 
-def load_current(network, corner, shifts, solution, node, vdd):
-    """Channel current of the load fingers into an output node."""
-    output = network.voltages(solution, [node])[node][:, None]
+def load_current(network, corner, shifts, output, node):
+    """Channel current of the load fingers into an output node at the given
+    voltages over the batch."""
     members = [k for k, device in enumerate(network.devices)
                if device.drain == "vdd" and network.root[device.source] == network.root[node]]
     if not members:
         raise ToleranceError(f"no load on {node}")
-    current = channel_current(corner.minimum, network.rails["vg"], network.rails["vdd"], output, 0.0,
+    current = channel_current(corner.minimum, network.rails["vg"], network.rails["vdd"], output[:, None], 0.0,
                               shifts[:, members])[0]
     return current.sum(axis=1)
 
@@ -60,7 +60,7 @@ def bound(devices, condition):
         solution = network.solve(corner, shifts)
         for node in ("outa", "outb"):
             voltage = network.voltages(solution, [node])[node]
-            current = load_current(network, corner, shifts, solution, node, vdd)
+            current = load_current(network, corner, shifts, voltage, node)
             if np.any(voltage <= 0) or np.any(current <= 0):
                 raise ToleranceError(f"{condition}: {node} has no positive voltage and current")
             limit = np.min(allowed * current / (terminals(network, node) * voltage))
