@@ -1,7 +1,7 @@
 """A second starting point for ngspice: the hand model's solution of the
 twin arrays without mismatch, as a .nodeset line.
 
-Usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE
+Usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE [VG]
 """
 import sys
 from pathlib import Path
@@ -12,11 +12,12 @@ from scapuf.study import TOP, rails
 
 
 def main(arguments):
-    if len(arguments) != 4 or len(arguments[3]) != 16 or set(arguments[3]) - {"0", "1"}:
-        sys.exit("usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE")
+    if len(arguments) not in (4, 5) or len(arguments[3]) != 16 or set(arguments[3]) - {"0", "1"}:
+        sys.exit("usage: python3 -m scapuf.nodeset NETLIST CORNER VDD CHALLENGE [VG]")
     netlist, corner, vdd, word = Path(arguments[0]), arguments[1], float(arguments[2]), arguments[3]
+    gate = float(arguments[4]) if len(arguments) == 5 else 0.0
     devices = read_netlist(netlist.read_text(), TOP)
-    network = Network(devices, rails(word, vdd))
+    network = Network(devices, rails(word, vdd, gate))
     solution = network.solve(read_parameters()[corner])
     names = sorted(name for name, root in network.root.items() if root not in network.rails)
     voltages = network.voltages(solution, names)

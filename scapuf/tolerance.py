@@ -9,6 +9,7 @@ must stay below 0.1 mV ln 10 / S of the load current, at every challenge and
 instance. gmin is the largest decade under that bound, taken over the
 corners that share a temperature, and abstol sits two decades below gmin
 times one volt, so that no node of interest is within abstol of balance.
+Below 0 C abstol is COLD_ABSTOL instead.
 """
 import math
 import sys
@@ -21,6 +22,12 @@ from scapuf.model import LN10, Network, channel_current, read_netlist
 from scapuf.study import CONDITIONS, TOP, instance_shifts, rails, read_challenges
 
 ALLOWED = 1e-4
+
+# At -40 C every operating point of the twin arrays fell back to ngspice's
+# transient operating point with abstol at 1e-17 A or below, even for the
+# single-segment rival whose devices carry 1e-16 A or more. At 1e-16 A the
+# rival converged, and its node voltages then set the convergence of Newton.
+COLD_ABSTOL = 1e-16
 INSTANCES = 20
 LOCKED = ["tt", "tt_low", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "lowv"]
 
@@ -47,6 +54,18 @@ def load_current(network, corner, shifts, output, node):
     return current.sum(axis=1)
 
 
+def output_error(gmin, terminals, voltage, current, slope):
+    """How far the summed gmin current moves an output node, in volts: the
+    current error as a share of the node's current, times n Ut."""
+    return terminals * gmin * voltage / current * slope / LN10
+
+
+def allowed_gmin(terminals, voltage, current, slope):
+    """The largest gmin whose output error stays within the rule's 0.1 mV,
+    taken over a batch of voltages and currents."""
+    return np.min(ALLOWED * LN10 / slope * current / (terminals * voltage))
+
+
 def bound(devices, condition):
     """The largest gmin that the rule allows at one condition, and the
     figures that set it."""
@@ -63,8 +82,7 @@ def bound(devices, condition):
             current = load_current(network, corner, shifts, voltage, node)
             if np.any(voltage <= 0) or np.any(current <= 0):
                 raise ToleranceError(f"{condition}: {node} has no positive voltage and current")
-            limit = np.min(allowed * current / (terminals(network, node) * voltage))
-            tightest = min(tightest, limit)
+            tightest = min(tightest, allowed_gmin(terminals(network, node), voltage, current, corner.minimum.slope))
     return tightest, allowed
 
 
@@ -90,7 +108,8 @@ def main(arguments):
     print(f"* python3 -m scapuf.tolerance on the twin arrays with a load of {fingers} fingers.")
     print("* gmin is the largest decade that keeps the summed gmin current on outa and")
     print("* outb under 0.1 mV ln 10 / S of the load current at every challenge of 20")
-    print("* hand-model instances; abstol is two decades below gmin times 1 V.")
+    print("* hand-model instances; abstol is two decades below gmin times 1 V, and")
+    print(f"* {COLD_ABSTOL:.0e} A below 0 C, where a tighter abstol lets no point converge.")
     print("*")
     print("* corner    bound on gmin (S)   allowed share")
     for condition, (limit, allowed) in bounds.items():
@@ -99,7 +118,8 @@ def main(arguments):
     print(".control")
     for temperature, test in ((-40.0, "$temp < 0"), (85.0, "$temp > 50")):
         print(f"if {test}")
-        print(f"  option gmin={gmin[temperature]:.0e} abstol={gmin[temperature] / 100:.0e}")
+        abstol = COLD_ABSTOL if temperature < 0 else gmin[temperature] / 100
+        print(f"  option gmin={gmin[temperature]:.0e} abstol={abstol:.0e}")
         print("end")
     print(".endc")
 

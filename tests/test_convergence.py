@@ -7,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE = ROOT / "benches" / "convergence" / "compare"
 RULE = {"outa": 0.134041, "outb": 0.135058}
+CORNERS = {"tt": ("tt_mm", "27", "1.8", "tt"), "ss_cold": ("ss_mm", "-40", "1.71", "ss_cold"),
+           "ff_cold": ("ff_mm", "-40", "1.89", "ff_cold"), "lowv": ("ss_mm", "-40", "1.62", "ss_cold")}
 
 # the load that the array study recommends
 FINGERS = re.search(r"^LOAD_FINGERS := (\d+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)[1]
@@ -63,17 +65,40 @@ def test_garbled_or_missing_log_fails(tmp_path):
     assert subprocess.run([COMPARE, *logs, garbled], capture_output=True).returncode != 0
 
 
-def test_twin_arrays_hold_at_tt(tmp_path):
-    run = subprocess.run([ROOT / "benches" / "convergence" / "run", "tt_mm", "27", "1.8", "tt", FINGERS, tmp_path],
-                         capture_output=True, text=True)
+def converge(tmp_path, corner, gate, segments=6, method="op"):
+    process, temperature, vdd, model = CORNERS[corner]
+    return subprocess.run([ROOT / "benches" / "convergence" / "run", process, temperature, vdd, model, FINGERS, gate,
+                           str(segments), method, tmp_path], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("gate", ["0", "0.3"])
+def test_twin_arrays_hold_at_tt(gate, tmp_path):
+    run = converge(tmp_path, "tt", gate)
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.count("tight_move_mv") == 2
 
 
-# Known miss (design review GR1): at ss, -40 C every operating point falls
-# back to ngspice's transient operating point, at the rule's gmin and tighter.
-@pytest.mark.xfail(strict=True, reason="ngspice falls back at every cold operating point")
-def test_twin_arrays_hold_at_lowv(tmp_path):
-    run = subprocess.run([ROOT / "benches" / "convergence" / "run", "ss_mm", "-40", "1.62", "ss_cold", FINGERS,
-                          tmp_path], capture_output=True, text=True)
+# Listed misses (design review GR1): with grounded gates every cold
+# operating point falls back to ngspice's transient operating point, from
+# the hand model's solution too. The transient method did not settle within
+# 10,000 s either (operating points report), and it is too slow for CI.
+@pytest.mark.xfail(strict=True, reason="ngspice falls back at every cold operating point with grounded gates")
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_cold", "lowv"])
+def test_grounded_gates_hold_at_cold_corners(corner, tmp_path):
+    run = converge(tmp_path, corner, "0")
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_single_segment_rival_holds_at_ff_cold(tmp_path):
+    run = converge(tmp_path, "ff_cold", "0.3", segments=1)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.count("start_move_mv") == 2
+
+
+# Listed misses: the single-segment rival converges at some challenges of
+# ss, -40 C only, and at lowv the second start moves an output by 0.15 mV.
+@pytest.mark.xfail(strict=True, reason="the rival's cold operating points do not all converge to one solution")
+@pytest.mark.parametrize("corner", ["ss_cold", "lowv"])
+def test_single_segment_rival_holds_at_slow_cold_corners(corner, tmp_path):
+    run = converge(tmp_path, corner, "0.3", segments=1)
     assert run.returncode == 0, run.stdout + run.stderr

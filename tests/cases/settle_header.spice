@@ -1,0 +1,2 @@
+* header of the settling cases, without models
+.option reltol=1e-6

@@ -1,0 +1,56 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scapuf.tolerance import ALLOWED, COLD_ABSTOL, allowed_gmin, output_error
+
+ROOT = Path(__file__).resolve().parent.parent
+TOLERANCES = ROOT / "benches" / "tolerances.spice"
+
+# 64 fingers and 40 cell and footer junctions on an output at tt
+TERMINALS = 104
+SLOPE = 0.0816
+
+
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
+def test_gmin_just_either_side_of_the_bound(factor, passes):
+    voltage, current = np.array([0.134]), np.array([2.1e-15])
+    gmin = allowed_gmin(TERMINALS, voltage, current, SLOPE) * factor
+    assert (output_error(gmin, TERMINALS, voltage[0], current[0], SLOPE) < ALLOWED) == passes
+
+
+def test_output_error_by_hand():
+    # 104 x 1e-18 S x 0.134 V is 1.394e-17 A, 0.6636 % of 2.1e-15 A, and
+    # n Ut is 81.6 mV / ln 10 = 35.44 mV, so the output moves by 0.2352 mV
+    assert output_error(1e-18, TERMINALS, 0.134, 2.1e-15, SLOPE) == pytest.approx(0.2352e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("voltage, current", [([0.05, 0.134], [1e-16, 2.1e-15]), ([0.134, 0.05], [2.1e-15, 1e-16])])
+def test_tightest_point_in_both_orders(voltage, current):
+    expected = ALLOWED * math.log(10) / SLOPE * 1e-16 / (TERMINALS * 0.05)
+    assert allowed_gmin(TERMINALS, np.array(voltage), np.array(current), SLOPE) == pytest.approx(expected)
+
+
+def test_committed_file_follows_its_bounds():
+    text = TOLERANCES.read_text()
+    bounds = {name: float(value) for name, value in re.findall(r"^\* (\w+)\s+(\S+e-\d+)\s+\S+ %$", text, re.MULTILINE)}
+    assert set(bounds) == {"tt", "tt_low", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "lowv"}
+    decade = {temperature: 10 ** math.floor(math.log10(min(bounds[name] for name in names)))
+              for temperature, names in {27: ["tt", "tt_low"], -40: ["ss_cold", "ff_cold", "lowv"],
+                                         85: ["ss_hot", "ff_hot"]}.items()}
+    assert re.search(rf"^\.option gmin={decade[27]:.0e} abstol={decade[27] / 100:.0e} ", text, re.MULTILINE)
+    assert f"  option gmin={decade[-40]:.0e} abstol={COLD_ABSTOL:.0e}\n" in text
+    assert f"  option gmin={decade[85]:.0e} abstol={decade[85] / 100:.0e}\n" in text
+
+
+@pytest.mark.parametrize("content", [None, "* no twin arrays here\nr1 a b 1k\n"])
+def test_missing_or_garbled_netlist_fails(content, tmp_path):
+    netlist = tmp_path / "twin.spice"
+    if content is not None:
+        netlist.write_text(content)
+    run = subprocess.run(["python3", "-m", "scapuf.tolerance", netlist], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
