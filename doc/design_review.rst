@@ -1,12 +1,13 @@
 Design review table
 ===================
 
-This table gives each finding of the design review (DR1 to DR11) and the first
-case of the second review of the plan (R2-1), with its fix and the test or run
-of this project that covers it. The project skeleton, the unit cell
-``sca_unit`` with its ``leakage`` bench, and the hand model with its fit,
-tolerance rule and array study are built today, so most findings name a part
-that is not built yet. Severities are those that the design review gives.
+This table gives each finding of the design review (DR1 to DR11 and GR1 to
+GR5) and the first case of the second review of the plan (R2-1), with its fix
+and the test or run of this project that covers it. The project skeleton, the
+unit cell ``sca_unit`` with its ``leakage`` bench, the hand model with its
+fit, tolerance rule and array study, and the operating-point runner with its
+convergence test are built today, so most findings name a part that is not
+built yet. Severities are those that the design review gives.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +30,10 @@ that is not built yet. Severities are those that the design review gives.
        temperature from the hand model's load current and the junction count
        on the outputs, and writes ``benches/tolerances.spice``, which every
        deck includes. ``benches/convergence/run`` holds the outputs within
-       0.04 mV at tt, tt_low, ss_hot and ff_hot, but at lowv every run falls
-       back to ngspice's transient operating point, a listed miss in
-       ``tests/test_convergence.py``. The simulation cost report gives the
-       figures.
+       0.04 mV at tt, tt_low, ss_hot and ff_hot, but with grounded gates no
+       cold operating point converges (GR1), a listed miss in
+       ``tests/test_convergence.py``. The simulation cost and operating
+       points reports give the figures.
    * - DR2
      - High
      - One ``puf`` run costs 40 to 76 s rather than 15 s, so the sign-off runs
@@ -167,3 +168,63 @@ that is not built yet. Severities are those that the design review gives.
        ``worst_bot``, and our row ``switch_bot_leakage``, which holds the
        ``bot`` port to 2 %. The switch sizing report records the analysis and
        the attempts.
+   * - GR1
+     - High
+     - At ss, -40 C the switch and footer gates stay at 0 V in both modes, so
+       the inner nodes of every off stack carry about 4e-21 A. With grounded
+       gates every operating point fell back to ngspice's transient operating
+       point, and with ``vg`` at 0.3 V some did.
+     - A cold operating point is found another way and judged by the same
+       convergence test: the end of a transient from a warm start, accepted
+       only when |dV/dt| times the remaining settling time is under 0.1 mV,
+       or Newton from a ``.nodeset`` at the hand model's solution. The rival
+       may use a single-segment switch and footer. Rows that no method
+       measures are listed as unmeasured.
+     - Not met. ``benches/solve -transient`` gives the transient method with
+       its settling check (``tests/test_solve.py``), and
+       ``benches/convergence/corners`` tried it, Newton from the hand model's
+       solution, and both at abstol 1e-16 A, in both modes. With grounded
+       gates nothing converged or settled at ss_cold, ff_cold or lowv. The
+       single-segment rival holds at ff_cold only. The operating points
+       report lists the rows left unmeasured.
+   * - GR2
+     - High
+     - The locked switch row already fails on the clean cell (7.26 %), so a
+       patch that cuts L cannot make a passing item fail.
+     - The fault targets our own row that holds the ``bot`` port to 2 %.
+     - The ``switch_l_min`` entry of the faults check, on our row
+       ``switch_bot_leakage`` (0.72 % on the clean cell).
+   * - GR3
+     - High
+     - 240 ``puf`` runs at about 40 s are 80 minutes on 2 cores before the
+       other benches, and the cost per point grows steeply with the load.
+     - The cost per point is measured against the load's finger count before
+       the count is fixed. Each challenge starts from a ``.nodeset`` where
+       that is cheaper, arrays A and B are solved apart where that is
+       cheaper, and CI runs a short form of the benches that fits 60 minutes
+       on 2 cores.
+     - Measured, not yet met. The simulation cost report gives the cost
+       against 64 to 512 fingers, in one deck and in two, with and without a
+       warm start, and the short form. The benches that it sizes are not
+       built yet.
+   * - GR4
+     - High
+     - A 1 % current error moves an output by about 0.26 mV at 27 C, while
+       the convergence test allows 0.1 mV, so a rule of 1 % accepts a gmin
+       that the test rejects.
+     - The rule is derived from the test: the summed gmin current on
+       ``outa`` and ``outb`` stays below 0.1 mV / (n Ut) of their current.
+       A point that falls back is solved again from a ``.nodeset``, and the
+       run fails only if that falls back too.
+     - ``scapuf/tolerance.py`` with its cases just either side of the bound
+       (``tests/test_tolerance.py``), ``benches/solve`` with its fallback
+       cases (``tests/test_solve.py``), and the convergence test at tt with
+       the chosen load in both gate modes.
+   * - GR5
+     - Medium
+     - The plan's ladder formula gave 15.7 % at ``top``, twice the bench's
+       7.26 %.
+     - The hand check adds the change in the top region's junction, which
+       leaves 7.3 %.
+     - The ``leakage_hand_top`` row, which holds the ladder within 20 % of
+       the bench (0.75 % in the last run).

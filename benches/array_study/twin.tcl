@@ -2,16 +2,22 @@
 # for a given load finger count and footer stack depth. The unit cell comes
 # from cells/sca_unit.spice or from the switch study's netlist.tcl. The
 # footer gates are ports, driven by the deck with the NAND of each column.
-# Usage: tclsh twin.tcl LOAD_FINGERS FOOTER_SEGMENTS
+# With a or b as third argument only that array is written, behind the same
+# ports, so that each array can be solved in a deck of its own.
+# Usage: tclsh twin.tcl LOAD_FINGERS FOOTER_SEGMENTS [a|b]
 
 source [file join [file dirname [info script]] .. .. layout lib rules.tcl]
 source [file join [file dirname [info script]] .. .. layout lib device.tcl]
 
-if {$argc != 2 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]} {
-    puts stderr "usage: tclsh twin.tcl LOAD_FINGERS FOOTER_SEGMENTS"
+if {$argc ni {2 3} || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]
+    || ($argc == 3 && [lindex $argv 2] ni {a b})} {
+    puts stderr "usage: tclsh twin.tcl LOAD_FINGERS FOOTER_SEGMENTS \[a|b\]"
     exit 2
 }
-lassign $argv fingers footer_segments
+lassign $argv fingers footer_segments sides
+if {$sides eq ""} {
+    set sides {a b}
+}
 set model sky130_fd_pr__nfet_01v8
 
 proc device {name drain gate source length junctions} {
@@ -34,9 +40,13 @@ for {set bit 0} {$bit < 16} {incr bit} {
 }
 lappend ports f0 f1 f2 f3 vss
 
-puts "* twin 4x4 arrays, load of $fingers fingers, footer of $footer_segments segments, written by twin.tcl"
+if {[llength $sides] == 2} {
+    puts "* twin 4x4 arrays, load of $fingers fingers, footer of $footer_segments segments, written by twin.tcl"
+} else {
+    puts "* array $sides of the twin 4x4 arrays, load of $fingers fingers, footer of $footer_segments segments, written by twin.tcl"
+}
 puts ".subckt sca_twin_study $ports"
-foreach side {a b} {
+foreach side $sides {
     puts "* array $side"
     for {set k 1} {$k <= $fingers} {incr k} {
         puts [device xload${side}$k vdd vg out$side 0.15 [concat $shared $shared]]

@@ -28,9 +28,11 @@ committed results.
 | `make tolerances` | `benches/tolerances.spice` for the chosen load | about 2 minutes |
 
 The scripts that the reports name, `benches/mismatch/run`,
-`benches/array_study/population`, `benches/sim_cost/run` and
-`benches/convergence/run`, also run outside CI. The tests run the
-convergence script at tt and lowv.
+`benches/array_study/population`, `benches/sim_cost/run`,
+`benches/sim_cost/load`, `benches/convergence/run` and
+`benches/convergence/corners`, also run
+outside CI. The tests run the convergence script at tt in both gate modes
+and at the cold corners.
 
 ## Tools
 
@@ -77,9 +79,22 @@ SPICE netlists as ngspice. Its parameters are fitted to the kit's nfet_01v8
 at every locked process and temperature (device fit report), and it agrees
 with ngspice within 5 mV on the small arrays wherever ngspice converges. The
 array study report uses it to size the load, and the tolerance rule uses it
-to set gmin per temperature. At ss and ff at -40 C ngspice falls back to its
-transient operating point on most arrays, so the cold corners have no
-ngspice operating point yet.
+to set gmin per temperature.
+
+## Operating points
+
+Every deck of operating points goes through `benches/solve`, which reads
+ngspice's log at each point. A point that fell back to ngspice's transient
+operating point is solved again from a `.nodeset` at the nearest point that
+converged, or at a start file's line, and the run fails if it falls back
+again. `benches/run_deck` fails on any fallback, and signoff's deck benches
+run `benches/no_fallback` after each run, so no figure of ours comes from a
+fallback. `benches/header` writes the header that signoff gives a deck.
+
+The operating points hold at the warm corners in both gate modes. With
+grounded gates no method gives a cold operating point yet, and the
+single-segment rival holds only at ff, -40 C. The operating points report
+gives the methods and the convergence test of each corner.
 
 ## Folders
 
@@ -88,7 +103,7 @@ ngspice operating point yet.
 | `cells/` | hand-written SPICE schematics |
 | `layout/lib/` | rule values and painting procedures |
 | `layout/primitives/` | one generator per cell |
-| `benches/` | ngspice decks, the tolerance file, the deck runner and the study scripts |
+| `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests, own cases, fault patches |

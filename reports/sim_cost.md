@@ -2,8 +2,9 @@
 
 This report gives the tolerance rule of the project and the cost of one
 ngspice operating point of the schematic twin 4x4 arrays at every locked
-corner. The arrays have 64 load fingers and six-segment footers (`twin.tcl 64
-6`) and use the kit's mismatch models with seed 1. The cost figures come from
+corner. The arrays use the kit's mismatch models with seed 1. Up to the
+section on load size they have 64 load fingers and six-segment footers
+(`twin.tcl 64 6`), and the cost figures of those sections come from
 `benches/sim_cost/run`, which wrote the full table with every point's outputs
 to the simulation cost table in this folder. It ran 3 ngspice processes at
 once, one thread each, on a machine that other runs kept at a load average of
@@ -20,43 +21,52 @@ an output by about n Ut x = S x / ln 10, and the convergence test allows 0.1
 mV. The rule keeps the summed gmin current on `outa` and `outb` below 0.1 mV
 ln 10 / S of the load current, at every challenge of 20 hand-model instances,
 and takes the largest decade of gmin under that bound for the corners that
-share a temperature. abstol is two decades below gmin times 1 V.
+share a temperature. abstol is two decades below gmin times 1 V at 27 and
+85 C. At -40 C it is 1e-16 A, because with a tighter abstol no cold point
+converged in either gate mode (operating points report).
 `python3 -m scapuf.tolerance` (`make tolerances`) computes it from the hand
 model and writes `benches/tolerances.spice`, which every deck includes, both
 in signoff and in `benches/run_deck`. The control block of that file picks
 the value by the run's temperature.
 
-| Corner | Bound on gmin (S) | Allowed share of the load current | gmin of the file (S) |
-|---|---|---|---|
-| tt | 4.4e-18 | 0.28 % | 1e-18 |
-| tt_low | 4.5e-18 | 0.28 % | 1e-18 |
-| ss_cold | 2.1e-22 | 0.41 % | 1e-22 |
-| ss_hot | 4.7e-15 | 0.27 % | 1e-15 |
-| ff_cold | 5.2e-22 | 0.35 % | 1e-22 |
-| ff_hot | 1.4e-15 | 0.22 % | 1e-15 |
-| lowv | 2.1e-22 | 0.41 % | 1e-22 |
+| Corner | Bound on gmin (S) | Allowed share of the load current | gmin of the file (S) | abstol of the file (A) |
+|---|---|---|---|---|
+| tt | 4.4e-18 | 0.28 % | 1e-18 | 1e-20 |
+| tt_low | 4.5e-18 | 0.28 % | 1e-18 | 1e-20 |
+| ss_cold | 2.1e-22 | 0.41 % | 1e-22 | 1e-16 |
+| ss_hot | 4.7e-15 | 0.27 % | 1e-15 | 1e-17 |
+| ff_cold | 5.2e-22 | 0.35 % | 1e-22 | 1e-16 |
+| ff_hot | 1.4e-15 | 0.22 % | 1e-15 | 1e-17 |
+| lowv | 2.1e-22 | 0.41 % | 1e-22 | 1e-16 |
 
-The bound grows tighter with the load, since every finger adds a junction to
-the output. The file holds the values for 64 fingers.
+The allowed share is 0.1 mV / (n Ut) with the fitted slope of each corner.
+The bounds were computed for grounded gates. The rival's load current is
+larger, so its bound is looser and the same file serves it.
+
+The file holds the values for 64 fingers. The bound tightens only slightly
+with the load, because every finger adds its channel current to the output
+as well as its junction, and 128 to 512 fingers keep the same decades (see
+the section on load size).
 
 `benches/convergence/run` tests the rule on two challenges of the twin arrays
 with mismatch. It solves each challenge at the rule's gmin, at a tenfold
 tighter gmin, and from a `.nodeset` at the hand model's solution without
-mismatch, and it fails on a fallback or on a move of 0.1 mV or more.
+mismatch, and it fails on a fallback or on a move of 0.1 mV or more. The
+rows for tt_low, ss_hot and ff_hot come from the script's earlier form,
+which tightened abstol with gmin. The tt rows come from
+`benches/convergence/corners 64 3`, which the operating points report
+gives in full with the cold corners.
 
-| Corner | Rule's gmin | Move, tighter gmin (mV) | Move, second start (mV) | Verdict |
-|---|---|---|---|---|
-| tt | 1e-18 | 0.013 | 0.0045 | holds |
-| tt_low | 1e-18 | 0.022 | 0.0095 | holds |
-| ss_hot | 1e-15 | 0.0048 | 0.0000 | holds |
-| ff_hot | 1e-15 | 0.038 | 0.0001 | holds |
-| lowv | 1e-22 | | | every run falls back |
+| Corner | vg (V) | Rule's gmin | Move, tighter gmin (mV) | Move, second start (mV) | Verdict |
+|---|---|---|---|---|---|
+| tt | 0 | 1e-18 | 0.013 | 0.0045 | holds |
+| tt | 0.3 | 1e-18 | 0.0000 | 0.0000 | holds |
+| tt_low | 0 | 1e-18 | 0.022 | 0.0095 | holds |
+| ss_hot | 0 | 1e-15 | 0.0048 | 0.0000 | holds |
+| ff_hot | 0 | 1e-15 | 0.038 | 0.0001 | holds |
 
-At lowv every one of the six runs falls back to ngspice's transient operating
-point, from ngspice's own start as well as from the hand model's, at 1e-22
-and 1e-23. The fallback outputs are 13 to 436 mV, where the hand model gives
-52 mV. The convergence test at lowv is therefore a listed miss, and the cold
-rows have no ngspice operating point yet (design review GR1).
+At the cold corners no method holds with grounded gates, and the
+single-segment rival holds at ff_cold only (operating points report).
 
 ## Cost per operating point
 
@@ -95,23 +105,186 @@ cost as one run per challenge (tt, 1e-22: 8.4 against 6.7 s per point), so
 ngspice starts each `op` from its own guess and a warm start needs an
 explicit `.nodeset`.
 
+## Cost against load size
+
+`benches/sim_cost/load` measures the cost of each corner's method against the
+load's finger count and writes the load cost table in this folder, with both
+time measures of every case, the setup of the runs, the agreement between the
+methods and the projections below. It solves challenges 0 to 3 of the twin
+arrays with 64, 128, 256 and 512 load fingers and six-segment switches and
+footers at tt, tt_low, ss_hot and ff_hot, with grounded gates and with the
+rival's `vg` of 0.3 V. Every point is an `op` at the tolerance rule's gmin for
+that load and goes through `benches/solve`. Each case is solved four ways,
+with both arrays in one deck or each array in a deck of its own, and from
+ngspice's own start or from a `.nodeset` at the hand model's solution. A
+`.nodeset` holds for a whole run, so a warm start takes one run per challenge,
+while a start of ngspice's own solves the four challenges in one run.
+
+The cost of a point is the CPU time of the ngspice process across its `op`,
+read from the process's counters before and after each point, so that the
+library load and the netlist stay out of it. ngspice's own analysis time is in
+the table too and ran up to 45 % above the CPU time. The setup of a run is its
+CPU time before the first `op`. The study ran 4 ngspice processes at once, one
+thread each, for 27 minutes. Meanwhile the machine's 1-minute load average
+stayed between 11.3 and 13.2 on 8 cores, with 8 to 13 ngspice processes
+running in all, so every figure is that of a machine loaded past its cores.
+
+`python3 -m scapuf.tolerance` on the netlists of 128, 256 and 512 fingers,
+about 3.5 minutes each with its output kept under `build/`, gives the same
+decades of gmin as for 64 fingers, 1e-18 S at 27 C, 1e-15 S at 85 C and 1e-22
+S at -40 C. The bound at tt falls from 4.4e-18 S at 64 fingers to 4.0e-18,
+3.8e-18 and 3.7e-18 S.
+
+The table gives CPU seconds per point of both arrays, for `vg` at 0 and at
+0.3 V. "One" is one deck, "two" a deck per array, "own" ngspice's own start
+and "warm" the hand model's `.nodeset`.
+
+| Load | Corner | 0 V, one, own | 0 V, one, warm | 0 V, two, own | 0 V, two, warm | 0.3 V, one, own | 0.3 V, one, warm | 0.3 V, two, own | 0.3 V, two, warm |
+|---|---|---|---|---|---|---|---|---|---|
+| 64 | tt | 0.35 | 0.17 | 0.20 | 0.09 | 0.37 | 0.14 | 0.20 | 0.07 |
+| 64 | tt_low | 0.41 | 0.20 | 0.32 | 0.10 | 0.35 | 0.16 | 0.20 | 0.09 |
+| 64 | ss_hot | 0.32 | 0.15 | 0.17 | 0.08 | 0.38 | 0.15 | 0.21 | 0.07 |
+| 64 | ff_hot | 0.30 | 0.17 | 0.15 | 0.08 | 0.34 | 0.16 | 0.19 | 0.10 |
+| 128 | tt | 0.78 | 0.30 | 0.42 | 0.13 | 0.51 | 0.30 | 0.37 | 0.13 |
+| 128 | tt_low | 0.60 | 0.30 | 0.52 | 0.19 | 0.54 | 0.28 | 0.41 | 0.12 |
+| 128 | ss_hot | 0.75 | 0.25 | 0.37 | 0.13 | 0.70 | 0.41 | 0.48 | 0.13 |
+| 128 | ff_hot | 0.44 | 0.25 | 0.36 | 0.12 | 0.52 | 0.22 | 0.34 | 0.11 |
+| 256 | tt | 1.05 | 0.52 | 0.94 | 0.24 | 1.31 | 0.49 | 0.74 | 0.23 |
+| 256 | tt_low | 1.13 | 0.57 | 0.89 | 0.26 | 1.06 | 0.47 | 0.83 | 0.23 |
+| 256 | ss_hot | 0.88 | 0.41 | 0.73 | 0.25 | 1.18 | 0.74 | 0.86 | 0.24 |
+| 256 | ff_hot | 0.98 | 0.52 | 0.82 | 0.25 | 1.19 | 0.57 | 1.01 | 0.24 |
+| 512 | tt | 3.16 | 2.83 | 1.49 | 0.51 | 2.27 | 1.77 | 1.44 | 0.47 |
+| 512 | tt_low | 3.31 | 2.78 | 1.90 | 0.58 | 2.93 | 2.14 | 1.42 | 0.66 |
+| 512 | ss_hot | 2.21 | 2.08 | 1.36 | 0.40 | 2.76 | 2.22 | 1.52 | 0.44 |
+| 512 | ff_hot | 2.67 | 1.76 | 1.30 | 0.58 | 2.60 | 2.46 | 1.67 | 0.52 |
+
+| Load | Setup of a run, both arrays (s) | Setup of a run, one array (s) |
+|---|---|---|
+| 64 | 8.9 (7.4 to 15.1) | 8.1 (7.0 to 12.1) |
+| 128 | 9.1 (7.7 to 15.3) | 8.9 (7.0 to 13.0) |
+| 256 | 12.6 (8.5 to 15.9) | 10.8 (7.6 to 13.7) |
+| 512 | 14.0 (10.2 to 17.4) | 10.2 (7.9 to 15.4) |
+
+The setups are the medians and ranges over the warm-start runs of every
+corner and gate mode.
+
+None of the 768 points fell back, so no figure above includes a second try.
+With both arrays in one deck and ngspice's own start, a point costs 1.4 to 2.4
+times as much at 128 fingers as at 64, 2.7 to 3.6 times at 256 and 6.2 to 8.9
+times at 512, in either gate mode. The design review measured about 8 times at
+256 and 20 times at 512 (GR3), at a gmin it does not state. A run's setup
+grows too, from 9 to 14 s, and at 64 fingers one setup costs as much as 25
+points.
+
+A warm start halves a point at 64 to 256 fingers and saves 5 to 34 % at 512.
+Each challenge then needs a run of its own, and that run's setup costs 15 to
+100 times what the start saves. At the warm corners, where nothing fell back,
+a warm start is therefore worth its run only as the second try of
+`benches/solve`.
+
+Each array in a deck of its own costs 10 to 53 % less per point than both in
+one deck, and at 512 fingers 1.30 to 1.90 s against 2.21 to 3.31 s with
+grounded gates. Array A alone gives the twin's `outa` within 0.041 mV, and
+every method agrees with the one-deck run within 0.048 mV. Array B alone,
+however, takes the mismatch that array A takes in the twin, because the kit's
+mismatch draws follow the order of the devices under one seed, and its `outb`
+repeats the twin's `outa` within 0.033 mV. Two decks per instance would
+therefore compare array A with a copy of itself. They hold only once the deck
+of array B draws a mismatch of its own, for example from a second fixed seed
+per instance, which the architecture's definition of an instance (Simulation,
+Instances, seeds and references) does not provide today. Until then the
+one-deck figures are the ones that hold.
+
+At the cold corners only the rival with a single-segment switch and footer
+was run, at 64 and 256 fingers, with gmin 1e-22 and abstol 1e-16 and one run
+per challenge. A point that fell back from ngspice's own start was solved
+again from the hand model's `.nodeset`, and it failed if that fell back too.
+
+| Load | ss_cold | ff_cold | lowv |
+|---|---|---|---|
+| 64 | 3 of 4 solved in 0.04 to 2.2 s, challenge 1 failed | 4 of 4 solved in 0.04 to 0.05 s | 4 of 4 solved in 0.06 to 4.5 s |
+| 256 | all 4 failed | 4 of 4 solved in 0.42 to 0.71 s | all 4 failed |
+
+Every point that was solved converged from ngspice's own start, and no warm
+start rescued a point. A failed point cost 14 to 40 s of CPU per attempt at
+256 fingers. The grounded gates were not run at the cold corners, since no
+method is known for them there. The convergence test of the cold corners is
+not part of this study.
+
 ## Projection
 
-A `puf` run costs about 10 s of setup and 128 points, 64 at its corner and 64
-at the reference. A `puf_pair` run costs 128 points at tt. The sign-off runs
-are 240 `puf` and 40 `puf_pair` runs. The comparator's offset runs, the Vos
-searches and the transients are left out.
+A `puf` run is one ngspice run per instance and corner, with its setup, 64
+points at its corner and 64 at its 27 C reference. The projection takes for
+each corner the cheaper start that solved every point, with the arrays in one
+deck, and the measured setup of a run for that load, 9 to 14 s, in place of
+the 10 s assumed so far. The reference is costed at tt, since ss and ff at 1.8
+V and 27 C were not run. A `puf_pair` run is the same setup and 128 points at
+tt. The warm part of sign-off is 40 `puf` runs at each of tt_low, ss_hot and
+ff_hot and 40 `puf_pair` runs. The 120 `puf` runs of the cold corners have no
+method for grounded gates, so the whole sign-off of the grounded gates is
+given as a floor, with those runs costed by their setup alone and the 192
+`offset` runs by the library load of one device (5.3 s of CPU in the
+simulation cost table). Every other figure comes from the load cost table that
+`benches/sim_cost/load` wrote.
 
-| gmin everywhere | `puf` run, warm corners | `puf` run, cold corners | Sign-off, core-hours | 8 cores | 2 cores |
-|---|---|---|---|---|---|
-| 1e-16 | 46 to 47 s | 148 to 800 s | 14.8 | 1.8 h | 7.4 h |
-| 1e-18 | 43 to 58 s | 529 to 906 s | 25.1 | 3.1 h | 12.5 h |
-| 1e-20 | 974 to 1237 s | 3277 to 3453 s | 167 | 21 h | 83 h |
+| Load | `puf` run at tt_low, ss_hot, ff_hot (s) | `puf_pair` run (s) | Warm part (core-min) | Warm part, 8 cores (min) | Warm part, 2 cores (min) | All runs, floor, 8 cores (min) | All runs, floor, 2 cores (min) |
+|---|---|---|---|---|---|---|---|
+| 64 | 51 to 58 | 54 | 143 | 17.9 | 71.7 | 22.2 | 88.9 |
+| 128 | 87 to 107 | 108 | 266 | 33.3 | 133 | 37.7 | 151 |
+| 256 | 136 to 152 | 147 | 385 | 48.1 | 192 | 53.4 | 214 |
+| 512 | 358 to 428 | 418 | 1060 | 133 | 530 | 138 | 553 |
 
-At 1e-18 the warm part alone (tt_low, ss_hot, ff_hot and `puf_pair`) takes
-2.2 core-hours, 17 minutes on 8 cores and 67 minutes on 2, over the 60
-minutes of CI on 2 cores. The three cold corners make up 91 % of the total,
-and each of their points is a fallback.
+Every start was ngspice's own, which was the cheaper one at every corner and
+load. The rival's stretch rows at 40 instances would add 148, 208, 459 and 875
+core-minutes at 64, 128, 256 and 512 fingers. Two decks per instance would cut
+the warm part to 113, 191, 362 and 567 core-minutes, once array B draws a
+mismatch of its own. The earlier projection of this report costed the cold
+corners at 529 to 906 s per `puf` run at gmin 1e-18, but those points were
+fallbacks and so are no cost of a method.
+
+## Short form for CI
+
+CI has 120 core-minutes on 2 cores. The specification sets the number of
+runs, 40 instances of `puf` at each of six corners and of `puf_pair`, and 64
+samples of `offset` at three corners, and every run pays its setup before its
+first point. So the points shrink first, and then the runs that are ours to
+size. The short form keeps every run that the specification's rows need,
+with fewer challenges each, and runs the rival's rows of our own on fewer
+instances.
+
+| Bench | Before a release | In CI |
+|---|---|---|
+| `puf`, grounded gates | 40 instances by 64 challenges at each of six corners | 40 instances by 8 challenges |
+| `puf_pair`, grounded gates | 40 runs by 64 challenges | 40 runs by 8 challenges |
+| `puf` and `puf_pair`, rival | 40 instances by 64 challenges | 8 instances by 8 challenges |
+| `offset` | 64 samples at three corners | 64 samples at three corners |
+
+The load cost table costs that short form, and the same with 16 challenges.
+Its known part is the points at the warm corners, the setup of every `puf` and
+`puf_pair` run, the cold corners' included, and the library load of the
+`offset` runs.
+
+| Load | Challenges | Known part (core-min) | On 2 cores (min) | Left of 60 minutes (min) |
+|---|---|---|---|---|
+| 64 | 8 | 84.9 | 42.4 | 17.6 |
+| 64 | 16 | 103 | 51.5 | 8.5 |
+| 128 | 8 | 103 | 51.5 | 8.5 |
+| 128 | 16 | 138 | 69.0 | none, 9.0 over |
+| 256 | 8 | 142 | 71.2 | none, 11.2 over |
+| 512 | 8 | 244 | 122 | none, 62.1 over |
+
+At 64 fingers with 8 challenges the known part takes 42 minutes on 2 cores and
+leaves 18 for the cold corners' points, the offset searches, the comparator's
+transients, the layout checks and the tests, none of which this study
+measured. At 128 fingers 8.5 minutes are left, and from 256 fingers on no
+challenge count fits, since the setups alone take 44 minutes on 2 cores. Of
+the 84.9 core-minutes at 64 fingers, 49.7 are setups of `puf` and `puf_pair`
+runs, so a larger load needs a cheaper setup per run as well as fewer points.
+A smaller model library than the kit's combined one would give that and was
+not tried. With 8 challenges the `lowv_yield` figure (at most 10 % of bits
+flipped) allows no flip at all, so CI's figure is stricter than the
+release's. The full 40 by 64 evaluation at every corner runs outside CI
+before a release.
 
 ## What shrinks it first
 
@@ -119,15 +292,24 @@ and each of their points is a fallback.
    Tolerances, rule 4), with its own cost measured. Until then the cold rows
    have neither a figure nor a cost.
 2. The rule's gmin at the warm corners, which is 7 to 50 times cheaper than
-   1e-20 or 1e-22 and removed every fallback seen there.
-3. Fewer challenges per instance in CI. With about 10 s of setup, a warm
-   `puf` run of 16 challenges takes about 19 s instead of 48 s.
-4. `.nodeset` warm starts, for the points that fall back and at tight gmin.
-5. Separate decks for arrays A and B, which pays the library load twice and
-   helps only where it removes fallbacks.
+   1e-20 or 1e-22 at 64 fingers and let no point fall back at any load from
+   64 to 512 fingers.
+3. Fewer challenges per instance in CI. By the load cost table, a `puf` run
+   at tt_low with 64 fingers takes about 21 s with 16 challenges and 15 s
+   with 8, instead of 58 s.
+4. The load itself. A point costs about 3 times as much at 256 fingers and 6
+   to 9 times as much at 512 as at 64, and the setup of a run grows from 9 to
+   14 s.
+5. A cheaper setup per run, which is most of a short `puf` run.
+6. Separate decks for arrays A and B, which cut the CPU per point by 10 to 53
+   %, once array B draws a mismatch of its own.
+7. `.nodeset` warm starts, which halve a point but need a run per challenge,
+   and so pay only for the points that fall back.
 
-Only 64 fingers were measured. The design review measured 8 times the cost
-per point at 256 fingers and 20 times at 512 (GR3), and the finger count is
-the largest multiplier still open. Not run: ss and ff at 1.8 V and 27 C,
-1e-22 for the rival, `.nodeset` starts, `.option klu`, and the cost of a
-warm-start transient.
+Not run: ss and ff at 1.8 V and 27 C (the references are costed at tt), the
+grounded gates at the cold corners, the rival at the cold corners with six
+segments or at 128 and 512 fingers, gmin 1e-22 for the rival at the warm
+corners, `.option klu`, a smaller model library, the cost of a warm-start
+transient, the `offset` bench and the comparator's transients, and a machine
+with free cores. Each case rests on four challenges, and at the cold corners
+one point of a case cost more than 50 times another.
