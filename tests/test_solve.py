@@ -146,6 +146,20 @@ def test_worst_settling_node_in_both_orders(first, second, tmp_path):
     assert printed(run.stdout, "settle_mv")[0] == pytest.approx(0.2, rel=0.02)
 
 
+# a node near 0.5 V that ramps without settling, by a step either side of
+# ngspice's Newton tolerance there, 1e-4 x 0.5 V + 1 uV, in each third
+@pytest.mark.parametrize("step, passes", [(49e-6, True), (53e-6, False)])
+def test_ramp_within_the_voltage_tolerance(step, passes, tmp_path):
+    current = step * 1e-12 / (5e-3 / 3)
+    deck = tmp_path / "ramp.sp"
+    deck.write_text(f"* planted ramp\ni1 0 out dc {current:.6e}\nc1 out 0 1p\nr1 out 0 1e22\n.control\nop\n"
+                    "print v(out)\n.endc\n.end\n")
+    start = tmp_path / "start.txt"
+    start.write_text(".nodeset v(out)=0.5\n")
+    run = solve(deck, tmp_path, "-start", start, "-transient", "5e-3")
+    assert (run.returncode == 0) == passes, run.stdout + run.stderr
+
+
 def test_transient_needs_a_start_file(tmp_path):
     assert solve(CASES / "settle_one_node.sp", tmp_path, "-transient", "5e-3").returncode != 0
 
