@@ -95,6 +95,21 @@ def test_single_segment_rival_holds_at_ff_cold(tmp_path):
     assert run.stdout.count("start_move_mv") == 2
 
 
+@pytest.mark.parametrize("corner, segments", [("ff_cold", 1), ("lowv", 6)])
+def test_rival_settles_at_cold_corners(corner, segments, tmp_path):
+    run = converge(tmp_path, corner, "0.3", segments, method="1e4")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.count("start_move_mv") == 2
+
+
+# Listed miss: at ss, -40 C the six-segment rival's outputs still drift at
+# the end of 10,000 s, with no decay that the settling check can fit.
+@pytest.mark.xfail(strict=True, reason="the rival's transient does not settle at ss, -40 C")
+def test_rival_settles_at_ss_cold(tmp_path):
+    run = converge(tmp_path, "ss_cold", "0.3", method="1e4")
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
 # Listed misses: the single-segment rival converges at some challenges of
 # ss, -40 C only, and at lowv the second start moves an output by 0.15 mV.
 @pytest.mark.xfail(strict=True, reason="the rival's cold operating points do not all converge to one solution")
@@ -102,3 +117,49 @@ def test_single_segment_rival_holds_at_ff_cold(tmp_path):
 def test_single_segment_rival_holds_at_slow_cold_corners(corner, tmp_path):
     run = converge(tmp_path, corner, "0.3", segments=1)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+CORNERS_SCRIPT = ROOT / "benches" / "convergence" / "corners"
+
+
+def summary(folder, outputs):
+    cases = [line.split()[0] for line in subprocess.run(
+        [CORNERS_SCRIPT, "64", "1", folder, "--summary"], capture_output=True, text=True).stdout.splitlines()]
+    for name, (status, text) in outputs.items():
+        assert name in cases
+        (folder / f"{name}.status").write_text(f"{status}\n")
+        (folder / f"{name}.out").write_text(text)
+    return subprocess.run([CORNERS_SCRIPT, "64", "1", folder, "--summary"], capture_output=True, text=True)
+
+
+def case_line(run, name):
+    return next(line for line in run.stdout.splitlines() if line.split()[0] == name)
+
+
+@pytest.mark.parametrize("first, second", [("0.0126", "0.0110"), ("0.0110", "0.0126")])
+def test_summary_takes_the_largest_move_in_both_orders(first, second, tmp_path):
+    text = f"tight_move_mv = {first}\nstart_move_mv = 0.0045\ntight_move_mv = {second}\nstart_move_mv = 0.0044\n"
+    run = summary(tmp_path, {"tt_vg0_seg6_op": (0, text)})
+    assert run.returncode == 0, run.stderr
+    assert case_line(run, "tt_vg0_seg6_op") == "tt_vg0_seg6_op holds tight 0.0126 start 0.0045 settle - "
+
+
+@pytest.mark.parametrize("first, second", [("inf", "0.268125"), ("0.268125", "inf")])
+def test_summary_ranks_a_drift_above_every_figure(first, second, tmp_path):
+    text = f"rule_0: settle_mv = {first}\nrule_1: settle_mv = {second}\nconvergence: a run failed\n"
+    run = summary(tmp_path, {"ss_cold_vg0_seg6_1e4": (1, text)})
+    assert run.returncode == 0, run.stderr
+    assert case_line(run, "ss_cold_vg0_seg6_1e4").startswith("ss_cold_vg0_seg6_1e4 fails tight - start - settle inf")
+
+
+def test_summary_names_cases_not_run(tmp_path):
+    run = summary(tmp_path, {})
+    assert run.returncode == 0, run.stderr
+    assert case_line(run, "lowv_vg0.3_seg1_1e4") == "lowv_vg0.3_seg1_1e4 not run"
+    assert not list(tmp_path.glob("*/"))
+
+
+def test_summary_fails_on_a_garbled_figure(tmp_path):
+    run = summary(tmp_path, {"tt_vg0_seg6_op": (0, "tight_move_mv = 0.01x26\nstart_move_mv = 0.0045\n")})
+    assert run.returncode != 0
+    assert "unparsed" in run.stderr
