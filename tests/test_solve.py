@@ -216,3 +216,12 @@ def test_deck_bench_fails_on_a_fallback(log, passes, tmp_path):
     run = subprocess.run([ROOT / "benches" / "no_fallback"], capture_output=True, text=True,
                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert (run.returncode == 0) == passes
+
+
+@pytest.mark.parametrize("fallback, passes", [(False, True), (True, False)])
+def test_run_deck_fails_on_a_fallback(fallback, passes, tmp_path):
+    environment = fake(tmp_path, {"run": section(1, fallback=fallback)})
+    run = subprocess.run([ROOT / "benches" / "run_deck", CASES / "op_divider.sp", CASES / "settle_header.spice",
+                          "tt", "27", "1.8", tmp_path / "deck"], capture_output=True, text=True, env=environment)
+    assert (run.returncode == 0) == passes, run.stderr
+    assert ("fell back" in run.stderr) == fallback
