@@ -184,9 +184,11 @@ built yet. Severities are those that the design review gives.
        its settling check (``tests/test_solve.py``), and
        ``benches/convergence/corners`` tried it, Newton from the hand model's
        solution, and both at abstol 1e-16 A, in both modes. With grounded
-       gates nothing converged or settled at ss_cold, ff_cold or lowv. The
-       single-segment rival holds at ff_cold only. The operating points
-       report lists the rows left unmeasured.
+       gates nothing converged or settled at ss_cold, ff_cold or lowv, nor
+       in 100,000 s at ss_cold. The rival holds at ff_cold and lowv by the
+       transient method, and at ff_cold with a single-segment switch and
+       footer also by Newton, but at ss_cold by no method. The operating
+       points report lists the rows left unmeasured.
    * - GR2
      - High
      - The locked switch row already fails on the clean cell (7.26 %), so a

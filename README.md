@@ -92,9 +92,11 @@ run `benches/no_fallback` after each run, so no figure of ours comes from a
 fallback. `benches/header` writes the header that signoff gives a deck.
 
 The operating points hold at the warm corners in both gate modes. With
-grounded gates no method gives a cold operating point yet, and the
-single-segment rival holds only at ff, -40 C. The operating points report
-gives the methods and the convergence test of each corner.
+grounded gates no method gives a cold operating point yet. The rival holds
+at ff, -40 C and at the low supply by the transient method, and at ff, -40 C
+with a single-segment switch also by Newton, but at ss, -40 C by no method.
+The operating points report gives the methods and the convergence test of
+each corner.
 
 ## Folders
 

@@ -65,8 +65,10 @@ gives in full with the cold corners.
 | ss_hot | 0 | 1e-15 | 0.0048 | 0.0000 | holds |
 | ff_hot | 0 | 1e-15 | 0.038 | 0.0001 | holds |
 
-At the cold corners no method holds with grounded gates, and the
-single-segment rival holds at ff_cold only (operating points report).
+At the cold corners no method holds with grounded gates. The rival holds at
+ff_cold and lowv by the transient method, and at ff_cold with a
+single-segment switch and footer also by Newton, but at ss_cold by no method
+(operating points report).
 
 ## Cost per operating point
 
@@ -280,6 +282,15 @@ measured. At 128 fingers 8.5 minutes are left, and from 256 fingers on no
 challenge count fits, since the setups alone take 44 minutes on 2 cores. Of
 the 84.9 core-minutes at 64 fingers, 49.7 are setups of `puf` and `puf_pair`
 runs, so a larger load needs a cheaper setup per run as well as fewer points.
+
+The cold corners' points have since been tried (operating points report).
+With grounded gates they have no method, so those runs end at their first
+point. The rival's 8 instances by 8 challenges would take 64 transient
+points at each cold corner. At the wall times measured there, 18 to 34 s a
+point at lowv, they are 10 to 18 minutes on 2 cores, so lowv could just fit
+in the 18 minutes left. At ff_cold a point took 11 to 19 minutes, and at
+ss_cold no method holds, so the rival's rows at those corners stay out of
+the short form.
 A smaller model library than the kit's combined one would give that and was
 not tried. With 8 challenges the `lowv_yield` figure (at most 10 % of bits
 flipped) allows no flip at all, so CI's figure is stricter than the
@@ -288,9 +299,12 @@ before a release.
 
 ## What shrinks it first
 
-1. A cold-corner method that gives real operating points (architecture,
-   Tolerances, rule 4), with its own cost measured. Until then the cold rows
-   have neither a figure nor a cost.
+1. A cold-corner method that gives real operating points with grounded
+   gates (architecture, Tolerances, rule 4). None of the methods tried holds
+   (operating points report), so those rows have neither a figure nor a
+   cost. Where the rival holds by the transient method, a point took 7 s to
+   19 minutes of wall time at 64 fingers, against 6 to 15 s for an operating
+   point at tt.
 2. The rule's gmin at the warm corners, which is 7 to 50 times cheaper than
    1e-20 or 1e-22 at 64 fingers and let no point fall back at any load from
    64 to 512 fingers.
@@ -309,7 +323,7 @@ before a release.
 Not run: ss and ff at 1.8 V and 27 C (the references are costed at tt), the
 grounded gates at the cold corners, the rival at the cold corners with six
 segments or at 128 and 512 fingers, gmin 1e-22 for the rival at the warm
-corners, `.option klu`, a smaller model library, the cost of a warm-start
-transient, the `offset` bench and the comparator's transients, and a machine
+corners, `.option klu`, a smaller model library, the CPU time of a transient point
+(the operating points report gives its wall time), the `offset` bench and the comparator's transients, and a machine
 with free cores. Each case rests on four challenges, and at the cold corners
 one point of a case cost more than 50 times another.
