@@ -282,6 +282,11 @@ measured. At 128 fingers 8.5 minutes are left, and from 256 fingers on no
 challenge count fits, since the setups alone take 44 minutes on 2 cores. Of
 the 84.9 core-minutes at 64 fingers, 49.7 are setups of `puf` and `puf_pair`
 runs, so a larger load needs a cheaper setup per run as well as fewer points.
+A smaller model library than the kit's combined one would give that and was
+not tried. With 8 challenges the `lowv_yield` figure (at most 10 % of bits
+flipped) allows no flip at all, so CI's figure is stricter than the
+release's. The full 40 by 64 evaluation at every corner runs outside CI
+before a release.
 
 The cold corners' points have since been tried (operating points report).
 With grounded gates they have no method, so those runs end at their first
@@ -291,11 +296,6 @@ point at lowv, they are 10 to 18 minutes on 2 cores, so lowv could just fit
 in the 18 minutes left. At ff_cold a point took 11 to 19 minutes, and at
 ss_cold no method holds, so the rival's rows at those corners stay out of
 the short form.
-A smaller model library than the kit's combined one would give that and was
-not tried. With 8 challenges the `lowv_yield` figure (at most 10 % of bits
-flipped) allows no flip at all, so CI's figure is stricter than the
-release's. The full 40 by 64 evaluation at every corner runs outside CI
-before a release.
 
 ## What shrinks it first
 
@@ -321,9 +321,11 @@ before a release.
    and so pay only for the points that fall back.
 
 Not run: ss and ff at 1.8 V and 27 C (the references are costed at tt), the
-grounded gates at the cold corners, the rival at the cold corners with six
-segments or at 128 and 512 fingers, gmin 1e-22 for the rival at the warm
-corners, `.option klu`, a smaller model library, the CPU time of a transient point
-(the operating points report gives its wall time), the `offset` bench and the comparator's transients, and a machine
-with free cores. Each case rests on four challenges, and at the cold corners
-one point of a case cost more than 50 times another.
+grounded gates and the six-segment rival at the cold corners (the operating
+points report ran them for convergence and wall time), the rival at the cold
+corners at 128 and 512 fingers, gmin 1e-22 for the rival at the warm corners,
+`.option klu`, a smaller model library, the CPU time of a transient point (the
+operating points report gives its wall time), the `offset` bench and the
+comparator's transients, and a machine with free cores. Each case rests on
+four challenges, and at the cold corners one point of a case cost more than 50
+times another.
