@@ -54,16 +54,16 @@ def load_current(network, corner, shifts, output, node):
     return current.sum(axis=1)
 
 
-def output_error(gmin, terminals, voltage, current, slope):
-    """How far the summed gmin current moves an output node, in volts: the
-    current error as a share of the node's current, times n Ut."""
-    return terminals * gmin * voltage / current * slope / LN10
+def allowed_share(slope):
+    """The current error that moves an output by the rule's 0.1 mV, as a share
+    of the output's current."""
+    return ALLOWED * LN10 / slope
 
 
 def allowed_gmin(terminals, voltage, current, slope):
     """The largest gmin whose output error stays within the rule's 0.1 mV,
     taken over a batch of voltages and currents."""
-    return np.min(ALLOWED * LN10 / slope * current / (terminals * voltage))
+    return np.min(allowed_share(slope) * current / (terminals * voltage))
 
 
 def bound(devices, condition):
@@ -72,7 +72,7 @@ def bound(devices, condition):
     corner_name, vdd = CONDITIONS[condition]
     corner = read_parameters()[corner_name]
     shifts = instance_shifts(devices, INSTANCES)
-    allowed = ALLOWED * LN10 / corner.minimum.slope
+    allowed = allowed_share(corner.minimum.slope)
     tightest = math.inf
     for word in read_challenges():
         network = Network(devices, rails(word, vdd))

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scapuf.tolerance import ALLOWED, COLD_ABSTOL, allowed_gmin, output_error
+from scapuf.model import LN10
+from scapuf.tolerance import ALLOWED, COLD_ABSTOL, allowed_gmin
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCES = ROOT / "benches" / "tolerances.spice"
@@ -14,6 +15,12 @@ TOLERANCES = ROOT / "benches" / "tolerances.spice"
 # 64 fingers and 40 cell and footer junctions on an output at tt
 TERMINALS = 104
 SLOPE = 0.0816
+
+
+def output_error(gmin, terminals, voltage, current, slope):
+    """How far the summed gmin current moves an output node, in volts: the
+    current error as a share of the node's current, times n Ut."""
+    return terminals * gmin * voltage / current * slope / LN10
 
 
 @pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
