@@ -1,7 +1,10 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sca_puf.toml
-CELLS := sca_unit
+CELLS := sca_unit sca_footer sca_load
+
+# cells without devices, signed off inside the blocks that use them
+WIRES := sca_ring sca_taprow
 
 # the load that the array study recommends
 LOAD_FINGERS := 64
@@ -10,7 +13,7 @@ LOAD_FINGERS := 64
 
 all: gds netlists
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) $(WIRES:%=build/gds/%.gds)
 
 # Magic exits 0 after a script error, so the GDS itself is the proof of a run
 build/gds/%.gds: layout/primitives/%.tcl $(wildcard layout/lib/*.tcl)

@@ -5,9 +5,10 @@ This table gives each finding of the design review (DR1 to DR11 and GR1 to
 GR5) and the first case of the second review of the plan (R2-1), with its fix
 and the test or run of this project that covers it. The project skeleton, the
 unit cell ``sca_unit`` with its ``leakage`` bench, the hand model with its
-fit, tolerance rule and array study, and the operating-point runner with its
-convergence test are built today, so most findings name a part that is not
-built yet. Severities are those that the design review gives.
+fit, tolerance rule and array study, the operating-point runner with its
+convergence test, and the array primitives with the guard ring check are built
+today, so most findings name a part that is not built yet. Severities are
+those that the design review gives.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +76,11 @@ built yet. Severities are those that the design review gives.
        hand model within 3.5 mV of ngspice (``tests/test_hand_model.py``),
        and the array study report gives the outputs and the median \|dV\|
        for loads of 16 to 2048 fingers at every locked corner. No load meets
-       the median \|dV\| budget at any corner. The ``puf`` rows will cover
-       the rest.
+       the median \|dV\| budget at any corner. The drawn load ``sca_load``
+       shares every source region between two fingers, so its 64 fingers put
+       3.76 um2 of junction on the output, and its schematic and extraction
+       carry those areas (``tests/test_load.py``). The ``puf`` rows will
+       cover the rest.
    * - DR5
      - Medium
      - With 64 load fingers the load mismatch gives a fixed dV term of 22 mV

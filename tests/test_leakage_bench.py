@@ -1,9 +1,10 @@
 import re
 import subprocess
-from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from netlists import devices, extract
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -96,41 +97,10 @@ def test_real_cell_agrees_with_hand_check(tmp_path):
     assert 5 < figures["off_ratio_pct"] < 10
 
 
-def extract():
-    gds = ROOT / "build" / "gds" / "sca_unit.gds"
-    assert gds.is_file(), f"{gds} is missing"
-    run = subprocess.run(
-        ["signoff", "extract", "signoff/sca_puf.toml", "sca_unit"],
-        cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return ROOT / "build" / "extracted" / "sca_unit.spice"
-
-
-def devices(netlist):
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text().lower())
-    found = Counter()
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "sca_unit"]:
-            inside = True
-        elif words and words[0].startswith(".ends"):
-            inside = False
-        elif inside and words and words[0][0] in "xm":
-            model = [word for word in words if "=" not in word][-1]
-            size = {name: round(float(value), 6)
-                    for name, value in (word.split("=") for word in words if "=" in word)}
-
-            # drain and source in either order
-            ends = tuple(sorted([(size["ad"], size["pd"]), (size["as"], size["ps"])]))
-            found[model, size["w"], size["l"], ends] += 1
-    return found
-
-
 def test_schematic_matches_extraction():
-    schematic = devices(SCHEMATIC)
+    schematic = devices(SCHEMATIC, "sca_unit")
     assert schematic
-    assert schematic == devices(extract())
+    assert schematic == devices(extract("sca_unit"), "sca_unit")
 
 
 def test_extraction_check_sees_one_changed_area(tmp_path):
@@ -138,7 +108,7 @@ def test_extraction_check_sees_one_changed_area(tmp_path):
     text, count = re.subn(r"\bad=[\d.]+", "ad=0.0600", SCHEMATIC.read_text(), count=1)
     assert count == 1
     changed.write_text(text)
-    assert devices(changed) != devices(extract())
+    assert devices(changed, "sca_unit") != devices(extract("sca_unit"), "sca_unit")
 
 
 @pytest.mark.parametrize("gate_off, fails", [(-0.19, True), (-0.22, False)])
@@ -154,7 +124,7 @@ def test_residue_limit(gate_off, fails, tmp_path):
 
 
 def test_study_netlist_matches_schematic(tmp_path):
-    assert devices(study_netlist(6, tmp_path / "cell.spice")) == devices(SCHEMATIC)
+    assert devices(study_netlist(6, tmp_path / "cell.spice"), "sca_unit") == devices(SCHEMATIC, "sca_unit")
 
 
 @pytest.mark.parametrize("netlist, fails", [

@@ -75,10 +75,12 @@ proc sca::poly_contact {x y} {
 # sections. Each section is {length segments}: that many gates of the given
 # length in series with no contact between them, so their inner nodes carry
 # the least diffusion the poly spacing allows. A contact sits at both ends and
-# between sections, so a device of F fingers is F equal sections. Returns a
+# between sections, so a device of F fingers is F equal sections. A region
+# between two gates is stretched to at least the given length, with its
+# contact centred, so that two strips can share straight gates. Returns a
 # dict with the contact spans, each section's gate spans and the strip's
 # extent; the caller wires gates and contacts.
-proc sca::strip {type x0 y0 width sections} {
+proc sca::strip {type x0 y0 width sections {region 0}} {
     variable rule
     switch -- $type {
         n {set diff ndiff; set contact ndiffc}
@@ -92,7 +94,8 @@ proc sca::strip {type x0 y0 width sections} {
     set y1 [expr {$y0 + $width}]
     set licon $rule(licon_size)
     set end_length [expr {$rule(licon_diff_end) + $licon + $rule(licon_gate)}]
-    set mid_length [expr {2 * $rule(licon_gate) + $licon}]
+    set mid_length [expr {max(2 * $rule(licon_gate) + $licon, $region)}]
+    set gap [expr {max($rule(poly_space), $region)}]
     set cy0 [sca::snap [expr {$y0 + ($width - $licon) / 2.0}]]
     set cy1 [expr {$cy0 + $licon}]
 
@@ -112,7 +115,7 @@ proc sca::strip {type x0 y0 width sections} {
             set x [expr {$x + $end_length}]
             set first 0
         } else {
-            set cx0 [expr {$x + $rule(licon_gate)}]
+            set cx0 [sca::snap [expr {$x + ($mid_length - $licon) / 2.0}]]
             set x [expr {$x + $mid_length}]
         }
         lappend contacts [list $cx0 [expr {$cx0 + $licon}]]
@@ -120,7 +123,7 @@ proc sca::strip {type x0 y0 width sections} {
         # series gates
         set spans {}
         for {set k 0} {$k < $segments} {incr k} {
-            if {$k > 0} {set x [expr {$x + $rule(poly_space)}]}
+            if {$k > 0} {set x [expr {$x + $gap}]}
             lappend spans [list $x [expr {$x + $length}]]
             set x [expr {$x + $length}]
         }
@@ -159,17 +162,18 @@ proc sca::strip {type x0 y0 width sections} {
 # Drawn junction of each diffusion region of a strip, as Magic extracts it:
 # area and perimeter, the perimeter counting gate edges. Returns a list of
 # {area perimeter}, from the left end to the right.
-proc sca::strip_junctions {width sections} {
+proc sca::strip_junctions {width sections {region 0}} {
     variable rule
     set licon $rule(licon_size)
     set end_length [expr {$rule(licon_diff_end) + $licon + $rule(licon_gate)}]
-    set mid_length [expr {2 * $rule(licon_gate) + $licon}]
+    set mid_length [expr {max(2 * $rule(licon_gate) + $licon, $region)}]
+    set gap [expr {max($rule(poly_space), $region)}]
     set lengths [list $end_length]
     set count [llength $sections]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $sections $i] length segments
         for {set k 1} {$k < $segments} {incr k} {
-            lappend lengths $rule(poly_space)
+            lappend lengths $gap
         }
         if {$i < $count - 1} {
             lappend lengths $mid_length
@@ -190,11 +194,22 @@ proc sca::strip_junctions {width sections} {
 # Substrate tap strip with its lower left corner at (x0, y0), along x or y,
 # with contacts at the licon pitch and local interconnect over its length.
 proc sca::ptap {x0 y0 length {direction x}} {
+    return [sca::tap p $x0 $y0 $length $direction]
+}
+
+# Tap strip of either type. An n tap needs an n-well around it, which the
+# caller paints together with the devices that share it.
+proc sca::tap {type x0 y0 length {direction x}} {
     variable rule
+    switch -- $type {
+        p {set diff psubdiff; set contact psubdiffcont}
+        n {set diff nsubdiff; set contact nsubdiffcont}
+        default {error "tap type must be n or p, not '$type'"}
+    }
     set licon $rule(licon_size)
     set breadth [expr {$licon + 2 * $rule(licon_diff_end)}]
     set pitch [expr {2 * $licon}]
-    set count [expr {int(floor(($length - 2 * $rule(licon_diff_side) + $rule(licon_space)) / $pitch))}]
+    set count [expr {int(floor(($length - 2 * $rule(licon_tap_end) + $rule(licon_space)) / $pitch))}]
     if {$count < 1} {error "tap of $length um holds no contact"}
     set start [sca::snap [expr {($length - ($count * $pitch - $rule(licon_space))) / 2.0}]]
     if {$direction eq "x"} {
@@ -204,15 +219,15 @@ proc sca::ptap {x0 y0 length {direction x}} {
         set x1 [expr {$x0 + $breadth}]
         set y1 [expr {$y0 + $length}]
     }
-    sca::rect psubdiff $x0 $y0 $x1 $y1
+    sca::rect $diff $x0 $y0 $x1 $y1
     for {set i 0} {$i < $count} {incr i} {
         set along [expr {$start + $i * $pitch}]
         set across $rule(licon_diff_end)
         if {$direction eq "x"} {
-            sca::rect psubdiffcont [expr {$x0 + $along}] [expr {$y0 + $across}] \
+            sca::rect $contact [expr {$x0 + $along}] [expr {$y0 + $across}] \
                 [expr {$x0 + $along + $licon}] [expr {$y0 + $across + $licon}]
         } else {
-            sca::rect psubdiffcont [expr {$x0 + $across}] [expr {$y0 + $along}] \
+            sca::rect $contact [expr {$x0 + $across}] [expr {$y0 + $along}] \
                 [expr {$x0 + $across + $licon}] [expr {$y0 + $along + $licon}]
         }
     }

@@ -12,28 +12,42 @@ namespace eval sca {
         poly_width      0.15
         poly_space      0.21
         poly_endcap     0.13
+        poly_diff       0.075
 
         licon_size      0.17
         licon_space     0.17
         licon_diff_end  0.06
         licon_diff_side 0.04
+        licon_tap_end   0.12
         licon_gate      0.055
         licon_poly_end  0.08
         licon_poly_side 0.05
         polycon_diff    0.19
+        polycon_pdiff   0.235
 
         li_width        0.17
         li_space        0.17
         li_licon_end    0.08
 
         mcon_size       0.17
+        mcon_space      0.19
         met1_space      0.14
         met1_mcon_end   0.06
         met1_mcon_side  0.03
         met1_area       0.083
 
         nwell_diff      0.18
+        nwell_ndiff     0.34
+        nwell_ptap      0.13
+        nwell_width     0.84
+        nwell_space     1.27
     }
+
+    # LU.2 of the kit's Magic rules: every n-diffusion lies within this
+    # distance of a contacted p-tap, counted from the contact and not across
+    # an nwell. Tap rows therefore go at most twice this apart, contact to
+    # contact, and nearer where an nwell blocks the way.
+    set rule(tap_reach) 15.0
 }
 
 # Round a length to the manufacturing grid.

@@ -8,8 +8,9 @@ subthreshold current array of "Highly Secure Strong PUF based on Nonlinearity
 of MOSFET Subthreshold Operation", section 4.
 
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
-and matched with netgen. The unit cell `sca_unit` and the hand model that sizes
-the arrays are built so far.
+and matched with netgen. The unit cell `sca_unit`, the array primitives
+(column footer, load, tap row, guard ring and tiler), the guard ring check and
+the hand model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -71,6 +72,73 @@ The cell passes DRC, LVS and extraction. Its switch misses the 2 % limit of
 the specification at ff, 85 C, and the `switch_leakage` row stays open; the
 switch sizing report in `reports/` gives the figures and why.
 
+## Column footer
+
+`sca_footer` closes a column to `vss` through a stack of six nfet_01v8
+segments of W 0.42 um and L 0.18 um, drawn like the unit cell's switch. The
+NAND of the column's four bits drives the stack's gate, from four series
+nfets and four parallel pfets of W 0.42 um and L 0.15 um drawn inside the
+cell, so an all-ones column turns its footer off. Each input is one straight
+gate through both NAND strips. The cell carries a substrate tap and the
+n-tap of its NAND's well, and its area is 12.4 um2.
+
+| Port | Function |
+|---|---|
+| `col` | bottom of the column |
+| `c0` to `c3` | the column's four challenge bits |
+| `vdd`, `vss` | NAND supply, stack source and substrate |
+
+The `footer_leakage` bench sweeps `col` from 1 mV to 0.5 V with all four
+bits high. With the stack off, the footer takes 45.3 % of one stochastic
+device's channel current at ff, 85 C and 33.4 % at tt, 27 C, at the worst
+point of the sweep (signoff run of this change). About 27 % and 21 % of that
+is the junction of the stack's own drain region, which no stack depth
+changes, so the footer is held to half a stochastic device by a row of our
+own. With one bit low the footer is 15.7 kohm at most.
+
+## Load
+
+`sca_load` is 64 nfet_01v8 fingers of W 0.42 um and L 0.15 um in parallel,
+the load that the array study recommends. They are drawn as four strips of 16
+fingers with a contact between every pair, and every strip begins and ends on
+a `vdd` drain, so each source region on `out` is shared by two fingers. The
+output carries 3.76 um2 of junction, the least that the rules allow, and
+`vdd` 4.25 um2. The gates run straight through all four strips. The cell
+carries its own substrate tap and its area is 31.4 um2. The extracted
+netlist keeps every finger as its own W 0.42 um device, since a merged device
+of the total width would select another model bin.
+
+| Port | Function |
+|---|---|
+| `vdd` | drains |
+| `out` | sources, the array output |
+| `g` | gates, on the gate rail `vg` in the array |
+| `vss` | substrate tap |
+
+## Tap row and guard ring
+
+`sca::taprow` in `layout/lib/tap.tcl` draws a straight contacted p-tap row
+under a metal1 rail, and `sca_taprow` is one of 10 um with its port `vss`.
+The kit's latch-up rule wants every n-diffusion within 15 um of a contacted
+p-tap, so blocks place tap rows at most 30 um apart. `sca::ring` draws a
+closed contacted tap ring around a box, p-type at 0.27 um from it or n-type
+in its own n-well, and `sca_ring` is a p ring around a 10 by 6 um box with
+its port `vss`. Neither cell holds a device, and signoff's LVS refuses a
+schematic with no device, so both are signed off inside the blocks that use
+them.
+
+## Guard ring check
+
+`layout/check/ring LAYOUT.gds CELL BOX TYPE` confirms that the instance
+`BOX` of `CELL` sits inside a closed ring of `TYPE` tap (`p` or `n`). It
+reads the layout in Magic, flattens the cell and fills outward from the
+instance through everything that is not tap of that type, diagonal steps
+included. It prints `ring: closed p-tap ring around BOX` and exits 0 only
+when the fill cannot get out. An open ring, a ring of the other type, a
+missing or unreadable file, an empty cell or an unknown instance prints
+`ring: FAIL` with the reason and exits 1. The check of the comparator's
+dummies is not written yet.
+
 ## Hand model
 
 `scapuf/model.py` solves equation 1 of the paper for every device of an
@@ -105,6 +173,7 @@ each corner.
 | `cells/` | hand-written SPICE schematics |
 | `layout/lib/` | rule values and painting procedures |
 | `layout/primitives/` | one generator per cell |
+| `layout/check/` | layout checks of our own |
 | `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
