@@ -111,3 +111,24 @@ def test_schematic_agrees_with_extraction(corner, low, high, tmp_path):
     assert low < results["extracted"]["worst_pct"] < high
     assert results["schematic"]["worst_pct"] == pytest.approx(results["extracted"]["worst_pct"], rel=0.01)
     assert results["extracted"]["on_ohm"] < 1e5
+
+
+def study_netlist(arguments):
+    return subprocess.run(
+        ["tclsh", ROOT / "benches" / "footer_study" / "netlist.tcl", *arguments],
+        capture_output=True, text=True)
+
+
+def test_study_netlist_matches_schematic(tmp_path):
+    run = study_netlist(["6", "0.18"])
+    assert run.returncode == 0, run.stderr
+    path = tmp_path / "sca_footer.spice"
+    path.write_text(run.stdout)
+    assert devices(path, "sca_footer") == devices(SCHEMATIC, "sca_footer")
+
+
+@pytest.mark.parametrize("arguments", [["0", "0.18"], ["six", "0.18"], ["6", "long"], ["6"]])
+def test_study_netlist_refuses_bad_arguments(arguments):
+    run = study_netlist(arguments)
+    assert run.returncode != 0
+    assert ".subckt" not in run.stdout

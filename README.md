@@ -30,8 +30,8 @@ committed results.
 
 The scripts that the reports name, `benches/mismatch/run`,
 `benches/array_study/population`, `benches/sim_cost/run`,
-`benches/sim_cost/load`, `benches/convergence/run` and
-`benches/convergence/corners`, also run
+`benches/sim_cost/load`, `benches/convergence/run`,
+`benches/convergence/corners` and `benches/footer_study/run`, also run
 outside CI. The tests run the convergence script at tt in both gate modes
 and at the cold corners.
 
@@ -94,7 +94,8 @@ device's channel current at ff, 85 C and 33.4 % at tt, 27 C, at the worst
 point of the sweep (signoff run of this change). About 27 % and 21 % of that
 is the junction of the stack's own drain region, which no stack depth
 changes, so the footer is held to half a stochastic device by a row of our
-own. With one bit low the footer is 15.7 kohm at most.
+own. With one bit low the footer is 15.7 kohm at most. The footer leakage
+report gives the figures against stack depth and segment length.
 
 ## Load
 
