@@ -6,6 +6,9 @@ CELLS := sca_unit sca_footer sca_load
 # cells without devices, signed off inside the blocks that use them
 WIRES := sca_ring sca_taprow
 
+# arrays of the cells above, built from their GDS
+BLOCKS := sca_unit_grid
+
 # the load that the array study recommends
 LOAD_FINGERS := 64
 
@@ -13,17 +16,26 @@ LOAD_FINGERS := 64
 
 all: gds netlists
 
-gds: $(CELLS:%=build/gds/%.gds) $(WIRES:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) $(WIRES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 # Magic exits 0 after a script error, so the GDS itself is the proof of a run
-build/gds/%.gds: layout/primitives/%.tcl $(wildcard layout/lib/*.tcl)
+define magic_gds
 	@mkdir -p build/gds
 	@rm -f $@
 	$(MAGIC) $< > build/gds/$*.out 2>&1 </dev/null
 	@if [ ! -s $@ ] || grep -q '^Error' build/gds/$*.out; then cat build/gds/$*.out; exit 1; fi
+endef
+
+build/gds/%.gds: layout/primitives/%.tcl $(wildcard layout/lib/*.tcl)
+	$(magic_gds)
+
+build/gds/%.gds: layout/blocks/%.tcl $(wildcard layout/lib/*.tcl)
+	$(magic_gds)
+
+build/gds/sca_unit_grid.gds: build/gds/sca_unit.gds
 
 netlists: gds
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(BLOCKS)
 
 check: test signoff
 

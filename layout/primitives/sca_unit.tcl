@@ -73,6 +73,22 @@ sca::port g {*}$g_pad
 sca::port c {*}$c_pad
 sca::port vss {*}$vss_pad
 
+# Abutment box for the tiler: the drawn extent grown on every side by half
+# the diffusion spacing, the widest spacing of the layers that reach a side
+# (diffusion and tap 0.27, poly 0.21, li 0.17, metal1 0.14 um). Neighbours in
+# any mirroring then keep every spacing and touch nowhere.
+set margin [expr {ceil($sca::rule(diff_space) / 2.0 / $sca::rule(grid) - 1e-6) * $sca::rule(grid)}]
+select top cell
+set scale [cif scale out]
+set extent {}
+foreach value [box values] {
+    lappend extent [sca::snap [expr {$value * $scale}]]
+}
+select clear
+lassign $extent x0 y0 x1 y1
+property FIXED_BBOX [join [list [sca::um [expr {$x0 - $margin}]] [sca::um [expr {$y0 - $margin}]] \
+    [sca::um [expr {$x1 + $margin}]] [sca::um [expr {$y1 + $margin}]]]]
+
 # Write the layout
 set out [file join $root build gds]
 file mkdir $out

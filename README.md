@@ -60,6 +60,9 @@ parallel with an off-leakage switch of six nfet_01v8 segments of L 0.18 um
 in series on the same diffusion strip. The strip shares its top region
 between the stochastic drain and the first switch segment. The cell carries
 its own substrate tap, so it is signed off alone, without a test ring.
+Its abutment box, which Magic keeps in the GDS as the boundary layer, reaches
+0.135 um beyond the drawn extent on every side, half the diffusion spacing,
+so that unit cells abut in any mirroring.
 
 | Port | Function |
 |---|---|
@@ -128,6 +131,22 @@ its port `vss`. Neither cell holds a device, and signoff's LVS refuses a
 schematic with no device, so both are signed off inside the blocks that use
 them.
 
+## Array tiler
+
+`sca::tile CELL ROWS COLUMNS` in `layout/lib/tile.tcl` places instances of
+a loaded cell in rows and columns that abut on the cell's abutment box, or on
+its extent where it has none. `-mirror {rows columns}` mirrors every other
+row about x and every other column about y, and `-origin` and `-name` set the
+first corner and the instances' names (`sca_unit_row0_column1`).
+
+`sca_unit_grid` in `layout/blocks/` is the tiler's own test, a plain 4x4
+array of unit cells whose ports are labelled by row and column (`top_0_0`,
+`c_3_3`) with one `vss` for the substrate. Signoff's DRC and LVS of the grid
+show that the array is clean and that no two instances share a net. A column
+one grid step too close is a fault that DRC must catch, and a goal holds the
+grid's area to the sum of its instances' abutment boxes, which catches a row
+one step too close. The grid's area is 95.04 um2.
+
 ## Guard ring check
 
 `layout/check/ring LAYOUT.gds CELL BOX TYPE` confirms that the instance
@@ -173,7 +192,7 @@ each corner.
 |---|---|
 | `cells/` | hand-written SPICE schematics |
 | `layout/lib/` | rule values and painting procedures |
-| `layout/primitives/` | one generator per cell |
+| `layout/primitives/`, `layout/blocks/` | one generator per cell |
 | `layout/check/` | layout checks of our own |
 | `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
