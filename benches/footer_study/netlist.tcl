@@ -37,7 +37,7 @@ proc junctions {regions index count} {
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-set region [expr {2 * $sca::rule(licon_gate) + $sca::rule(licon_size) + 0.05}]
+set region [sca::contact_row_region 0.15]
 
 puts "* sca_footer with a stack of $depth x L $length, written by netlist.tcl"
 puts ".subckt sca_footer col c0 c1 c2 c3 vdd vss"

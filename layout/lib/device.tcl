@@ -159,6 +159,14 @@ proc sca::strip {type x0 y0 width sections {region 0}} {
         x0 $x0 x1 $x1 y0 $y0 y1 $y1 contact_y [list $cy0 $cy1] li_y [list $ly0 $ly1]]
 }
 
+# Length of the region between two gates of the given length at which each
+# gate can carry a poly contact in one row, the pads a poly space apart
+proc sca::contact_row_region {length} {
+    variable rule
+    set pad [expr {$rule(licon_size) + 2 * $rule(licon_poly_side)}]
+    return [sca::snap [expr {$pad + $rule(poly_space) - $length}]]
+}
+
 # Drawn junction of each diffusion region of a strip, as Magic extracts it:
 # area and perimeter, the perimeter counting gate edges. Returns a list of
 # {area perimeter}, from the left end to the right.

@@ -26,7 +26,7 @@ set stack_right [dict get $stack x1]
 lassign [dict get $stack li_y] li_low li_high
 lassign [dict get $stack contact_y] cy0 cy1
 set stack_contact_y [expr {($cy0 + $cy1) / 2.0}]
-set li_offset [expr {$li_low}]
+set li_offset [expr {$li_low - [dict get $stack y0]}]
 set li_reach [expr {$li_high - $stack_top}]
 
 # Stack gates joined above the strip, with their contact at the right end
@@ -38,10 +38,10 @@ sca::rect poly [lindex $stack_gates 0 0] [expr {min($stack_top + $sca::rule(poly
     [lindex $stack_gates end 1] [lindex $gate_poly 3]
 set gate_pad [sca::via_li_m1 $riser_x $gate_y 0]
 
-# NAND pull-down: four series gates on one strip above the stack, their
-# regions stretched to the pitch of the pull-up strip so that each input is one
-# straight gate through both strips
-set region [expr {2 * $sca::rule(licon_gate) + $sca::rule(licon_size) + 0.05}]
+# NAND pull-down: four series gates on one strip above the stack. Both NAND
+# strips stretch their inner regions so that the four input contacts fit in
+# one row and each input is one straight gate through both strips.
+set region [sca::contact_row_region $logic_length]
 set down_y [expr {[lindex $gate_poly 3] + $sca::rule(poly_space) + $sca::rule(poly_endcap)}]
 set down [sca::strip n 0 $down_y $logic_width [list [list $logic_length 4]] $region]
 lassign [dict get $down contacts] down_vss down_nand
