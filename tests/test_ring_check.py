@@ -114,7 +114,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails():
-    code, line = check(CASES / "ring_garbled.gds")
+    code, line = check(CASES / "ring_garbled.txt")
     assert code == 1
     assert line.startswith("ring: FAIL ")
     assert "is not read whole" in line
