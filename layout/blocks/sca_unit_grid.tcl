@@ -50,18 +50,13 @@ set names {}
 for {set index [port first]} {$index >= 0} {set index [port $index next]} {
     lappend names [port $index name]
 }
-set scale [cif scale out]
 set port_rects [dict create]
 foreach name [list {*}$own_ports $shared_port] {
     if {$name ni $names} {
         error "$unit has no port $name, only [join $names {, }]"
     }
     findlabel $name
-    set rect {}
-    foreach value [box values] {
-        lappend rect [expr {$value * $scale}]
-    }
-    dict set port_rects $name $rect
+    dict set port_rects $name [sca::microns [box values]]
 }
 set abutment [sca::abutment_box $unit]
 

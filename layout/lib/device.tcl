@@ -13,6 +13,16 @@ proc sca::magic {args} {
     uplevel #0 $args
 }
 
+# Magic's internal units, as from box values, in um on the grid
+proc sca::microns {values} {
+    set scale [sca::magic cif scale out]
+    set result {}
+    foreach value $values {
+        lappend result [format %.3f [sca::snap [expr {$value * $scale}]]]
+    }
+    return $result
+}
+
 proc sca::box {x1 y1 x2 y2} {
     sca::magic box [sca::um $x1] [sca::um $y1] [sca::um $x2] [sca::um $y2]
 }

@@ -22,12 +22,7 @@ proc sca::abutment_box {cell} {
         sca::magic load $parent
     }
 
-    set scale [sca::magic cif scale out]
-    set result {}
-    foreach value $box {
-        lappend result [format %.3f [sca::snap [expr {$value * $scale}]]]
-    }
-    return $result
+    return [sca::microns $box]
 }
 
 # Place rows x columns instances of a loaded cell in the edit cell, abutted on

@@ -167,10 +167,9 @@ set out [file join $root build gds]
 file mkdir $out
 gds write [file join $out $cell.gds]
 select top cell
-lassign [box values] bx0 by0 bx1 by1
-set scale [cif scale out]
-set width [expr {($bx1 - $bx0) * $scale}]
-set height [expr {($by1 - $by0) * $scale}]
+lassign [sca::microns [box values]] bx0 by0 bx1 by1
+set width [expr {$bx1 - $bx0}]
+set height [expr {$by1 - $by0}]
 set report [open [file join $out $cell.junctions] w]
 puts $report [format "fingers %d rows %d" $finger_count $rows]
 puts $report [format "size %.3f x %.3f um area %.2f um2" $width $height [expr {$width * $height}]]

@@ -79,13 +79,8 @@ sca::port vss {*}$vss_pad
 # any mirroring then keep every spacing and touch nowhere.
 set margin [expr {ceil($sca::rule(diff_space) / 2.0 / $sca::rule(grid) - 1e-6) * $sca::rule(grid)}]
 select top cell
-set scale [cif scale out]
-set extent {}
-foreach value [box values] {
-    lappend extent [sca::snap [expr {$value * $scale}]]
-}
+lassign [sca::microns [box values]] x0 y0 x1 y1
 select clear
-lassign $extent x0 y0 x1 y1
 property FIXED_BBOX [join [list [sca::um [expr {$x0 - $margin}]] [sca::um [expr {$y0 - $margin}]] \
     [sca::um [expr {$x1 + $margin}]] [sca::um [expr {$y1 + $margin}]]]]
 

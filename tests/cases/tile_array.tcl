@@ -10,15 +10,6 @@ proc record {text} {
     flush $::result
 }
 
-proc microns {values} {
-    set scale [cif scale out]
-    set result {}
-    foreach value $values {
-        lappend result [format %.3f [expr {round($value * $scale / 0.005) * 0.005}]]
-    }
-    return $result
-}
-
 if {[catch {
     source [file join $root layout lib tile.tcl]
     drc off
@@ -31,7 +22,7 @@ if {[catch {
         record "abutment [sca::abutment_box $cell]"
         load $cell
         select top cell
-        record "extent [microns [box values]]"
+        record "extent [sca::microns [box values]]"
         select clear
     }
 
@@ -49,7 +40,7 @@ if {[catch {
     # instances as Magic holds them
     dict for {name place} $placed {
         select cell $name
-        record "instance $name $place [microns [box values]]"
+        record "instance $name $place [sca::microns [box values]]"
         select clear
     }
     record done
