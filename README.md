@@ -9,8 +9,8 @@ of MOSFET Subthreshold Operation", section 4.
 
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
-(column footer, load, tap row, guard ring and tiler), the guard ring check and
-the hand model that sizes the arrays are built so far.
+(column footer, load, tap row, guard ring and tiler), the guard ring and
+dummy gate checks and the hand model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -156,8 +156,35 @@ instance through everything that is not tap of that type, diagonal steps
 included. It prints `ring: closed p-tap ring around BOX` and exits 0 only
 when the fill cannot get out. An open ring, a ring of the other type, a
 missing or unreadable file, an empty cell or an unknown instance prints
-`ring: FAIL` with the reason and exits 1. The check of the comparator's
-dummies is not written yet.
+`ring: FAIL` with the reason and exits 1. The comparator's dummies have a
+check of their own, below.
+
+## Dummy gate check
+
+`layout/check/dummies LAYOUT.gds CELL` confirms that every diffusion strip of
+`CELL` that holds a transistor begins and ends with a dummy, a transistor
+whose drain and source are on one net. A strip is connected diffusion with
+the channels under its gates, and tap diffusion is none. The check reads the
+layout in Magic and flattens the cell. Strips and gates come from the
+layout's diffusion and poly, and nets from Magic's extraction of the
+flattened cell with its labels erased, so that two regions that share only a
+label name count as two nets.
+
+Each end dummy must have the length of the strip's inner gates and stand at
+their pitch, the least spacing between two inner gates, to within less than
+one grid step of 5 nm, so that one step off fails. A strip with one inner
+gate has no pitch of its own, and its two end spacings are only compared
+with each other. Gates inside a strip are not judged, a strip whose every
+gate is a dummy passes, and the gate net of a dummy is not looked at. Strips
+may run along x or y. A strip that bends, a gate that is not a rectangle and
+a gate without exactly one extracted device fail as not judged.
+
+The check prints `dummies: N strips of CELL end in dummies` and exits 0 only
+when every strip passes. Otherwise it prints `dummies: FAIL` with the first
+failing strip's lower left corner in um, its end (left, right, bottom or
+top) and the reason, and exits 1. A missing or unreadable file, a file that
+Magic does not read whole, an unknown or empty cell and a cell without a
+transistor fail as well. A check of a small cell takes about 0.3 s.
 
 ## Hand model
 
