@@ -12,7 +12,7 @@ BLOCKS := sca_unit_grid
 # the load that the array study recommends
 LOAD_FINGERS := 64
 
-.PHONY: all gds netlists check test signoff study fit array-study tolerances clean
+.PHONY: all gds netlists check test signoff study fit array-study tolerances matching-study clean
 
 all: gds netlists
 
@@ -64,6 +64,10 @@ tolerances:
 	{ cat cells/sca_unit.spice; tclsh benches/array_study/twin.tcl $(LOAD_FINGERS) 6; } > build/array_study/twin_$(LOAD_FINGERS).spice
 	python3 -m scapuf.tolerance build/array_study/twin_$(LOAD_FINGERS).spice > benches/tolerances.spice.new
 	mv benches/tolerances.spice.new benches/tolerances.spice
+
+# outside CI: pfet pair matching over gate area at the offset corners
+matching-study:
+	studies/pfet_matching/run 4
 
 clean:
 	rm -rf build
