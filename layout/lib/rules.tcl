@@ -36,6 +36,10 @@ namespace eval sca {
         met1_mcon_side  0.03
         met1_area       0.083
 
+        via1_size       0.26
+        via1_end        0.03
+        met2_space      0.14
+
         nwell_diff      0.18
         nwell_ndiff     0.34
         nwell_ptap      0.13
@@ -48,6 +52,10 @@ namespace eval sca {
     # an nwell. Tap rows therefore go at most twice this apart, contact to
     # contact, and nearer where an nwell blocks the way.
     set rule(tap_reach) 15.0
+
+    # Magic draws via1 as the square that metal1 and metal2 share, the cut
+    # and its enclosure (via.1a + 2 * via.4a), and wants both metals to reach
+    # via1_end further on two opposite sides (via.5a - via.4a, met2.5 - met2.4).
 }
 
 # Round a length to the manufacturing grid.

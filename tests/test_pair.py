@@ -1,0 +1,125 @@
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "pair_pattern.tcl"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+DRAWN = re.compile(r"^(\S+) junction area (\S+) um2 perimeter (\S+) um$", re.MULTILINE)
+
+# fingers of each kind, as (model, drain and source, gate): count, and each
+# model's W and L
+CELLS = {
+    "sca_ccpair": ({(PFET, ("da", "s"), "ga"): 8, (PFET, ("db", "s"), "gb"): 8, (PFET, ("s", "s"), "body"): 4},
+                   {PFET: (2.0, 0.5)}),
+    "sca_ccpair_quarter": ({(PFET, ("da", "s"), "ga"): 4, (PFET, ("db", "s"), "gb"): 4, (PFET, ("s", "s"), "body"): 4},
+                           {PFET: (2.0, 0.5)}),
+}
+
+
+def devices(path):
+    """Transistors of a flat netlist as (drain, gate, source, body, model, values)."""
+    found = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            raise AssertionError(f"continuation line in {path}: {line}")
+        words = line.split()
+        if len(words) < 6 or words[5] not in (NFET, PFET):
+            continue
+        values = {key: float(value) for key, value in (word.split("=", 1) for word in words[6:])}
+        found.append((*words[1:6], values))
+    return found
+
+
+def kinds(found):
+    return Counter((model, tuple(sorted((drain, source))), gate) for drain, gate, source, _body, model, _values in found)
+
+
+def totals(found):
+    """Junction area and perimeter on each net."""
+    result = {}
+    for drain, _gate, source, _body, _model, values in found:
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            total = result.setdefault(net, [0.0, 0.0])
+            total[0] += values[area]
+            total[1] += values[perimeter]
+    return result
+
+
+def schematic(cell):
+    return devices(ROOT / "cells" / f"{cell}.spice")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_fingers(cell):
+    expected, sizes = CELLS[cell]
+    found = schematic(cell)
+    assert kinds(found) == Counter(expected)
+    for *_nets, model, values in found:
+        assert (values["w"], values["l"]) == sizes[model]
+        assert "m" not in values
+        assert {"ad", "as", "pd", "ps"} <= set(values)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_carries_drawn_junctions(cell):
+    report = ROOT / "build" / "gds" / f"{cell}.junctions"
+    assert report.is_file(), f"{report} is missing: run make"
+    drawn = {net: (float(area), float(perimeter)) for net, area, perimeter in DRAWN.findall(report.read_text())}
+    wanted = totals(schematic(cell))
+    assert set(drawn) == set(wanted)
+    for net in drawn:
+        assert wanted[net] == pytest.approx(drawn[net], abs=1e-6), net
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_keeps_every_finger(cell):
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert extracted.is_file(), f"{extracted} is missing: run make netlists"
+    expected, sizes = CELLS[cell]
+    found = devices(extracted)
+    assert kinds(found) == Counter(expected)
+    for *_nets, model, values in found:
+        assert (values["w"], values["l"]) == sizes[model]
+
+    # Magic gives a dummy, whose drain and source are one node, a single
+    # terminal, and ext2spice then puts the whole node's junction on the first
+    # dummy of that net; every other net carries what was drawn.
+    dummy_nets = {drain for drain, gate, source, *_ in found if drain == source}
+    extracted_totals, wanted = totals(found), totals(schematic(cell))
+    for net in set(wanted) - dummy_nets:
+        assert extracted_totals[net] == pytest.approx(wanted[net], abs=1e-6), net
+
+
+def draw(pattern, mode, folder):
+    result = folder / "result.txt"
+    environment = dict(os.environ, PAIR_PATTERN=pattern, PAIR_MODE=mode, PAIR_RESULT=str(result))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, CASE],
+                         cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.is_file(), run.stdout + run.stderr
+    return result.read_text().strip()
+
+
+@pytest.mark.parametrize("pattern, mode", [("ABBA BAAB", "common"), ("AB BA", "split"), ("ABBA", "split")])
+def test_common_centroid_patterns_draw(pattern, mode, tmp_path):
+    assert draw(pattern, mode, tmp_path) == "done"
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("AB", "pair pattern {AB} is not common-centroid"),
+    ("AB AB", "is not common-centroid"),
+    ("AA BB", "is not common-centroid"),
+    ("AABB", "is not common-centroid"),
+    ("ABCA", "pair pattern row 'ABCA' holds a letter other than A and B"),
+    ("ABBA baab", "holds a letter other than A and B"),
+    ("", "pair pattern is empty"),
+    ("AAAA", "needs units of both A and B"),
+])
+def test_pattern_is_refused(pattern, message, tmp_path):
+    result = draw(pattern, "common", tmp_path)
+    assert result.startswith("error ") and message in result, result

@@ -9,8 +9,9 @@ of MOSFET Subthreshold Operation", section 4.
 
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
-(column footer, load, tap row, guard ring and tiler), the guard ring check and
-the hand model that sizes the arrays are built so far.
+(column footer, load, tap row, guard ring and tiler), the guard ring check,
+the comparator's common-centroid input pair and the hand model that sizes the
+arrays are built so far.
 
 ## Commands
 
@@ -146,6 +147,43 @@ show that the array is clean and that no two instances share a net. A column
 one grid step too close is a fault that DRC must catch, and a goal holds the
 grid's area to the sum of its instances' abutment boxes, which catches a row
 one step too close. The grid's area is 95.04 um2.
+
+## Common-centroid pair
+
+`sca::pair` in `layout/lib/pair.tcl` draws a matched pair of devices A and B
+of one type from a finger width and length, a pattern of rows of A and B
+units, a source mode and the nets of each terminal. A unit is two fingers
+around their own drain region, neighbouring units share their source, and in
+split mode an off isolation gate at the same pitch, on the body, parts an A
+unit from a B unit. Every strip begins and ends with a dummy gate at the
+active gates' length and pitch, gate on the body, its outer region on the
+neighbouring source. Every region carries the same contact column and
+metal1 stripe to four metal2 buses, and every unit's gate the same local
+interconnect to three metal1 lines; each row has a near device, A and B by
+turns, so that over two rows A and B see the same wiring. Tap columns beside
+the strip ends carry the body, and the nets' joining columns stand outside
+them. The procedure refuses an empty pattern, a letter other than A and B and
+a pattern whose A and B units do not share a centroid in x and y.
+
+`sca_ccpair` is the comparator's input pair: pfet_01v8 of W 2 um and L 0.5 um
+in the rows ABBA and BAAB with a common source, 8 fingers and 8 um2 of gate a
+device, four dummies, and the n-tap of its own n-well. Its area is
+113.8 um2 (11.67 by 9.75 um). `sca_ccpair_quarter` is drawn the same way in
+the rows AB and BA, 4 fingers and 4 um2 a device, for the pfet matching run;
+its area is 83.4 um2 (8.55 by 9.75 um). Each drain carries 0.28 um2 of
+junction a unit, the least that the rules allow. The extracted wiring is the
+same for A and B: 11.34 fF on each drain and 7.37 fF on each gate in
+`sca_ccpair`. Magic gives a dummy, whose drain and source are one node, a
+single terminal, and the extracted netlist then carries the junction of all
+of `s` a second time on the first dummy (14.06 um2 on `s` against the
+7.88 um2 drawn); the drains carry what is drawn.
+
+| Port | Function |
+|---|---|
+| `da`, `db` | drains of A and B |
+| `ga`, `gb` | gates of A and B |
+| `s` | common source |
+| `body` | n-well and its tap, gates of the dummies |
 
 ## Guard ring check
 
