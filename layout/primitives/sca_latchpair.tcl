@@ -1,0 +1,71 @@
+# sca_latchpair: the comparator's regenerative stage, two cross-coupled
+# inverters drawn as two matched pairs: an n strip with common source vss and
+# a p strip with split sources sa and sb, gates on the other side's drain.
+# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_latchpair.tcl
+
+set n_width 1.0
+set n_length 0.15
+set n_pattern {ABBA}
+set p_width 1.0
+set p_length 0.15
+set p_pattern {ABBA}
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root layout lib pair.tcl]
+set cell sca_latchpair
+
+drc off
+cellname rename (UNNAMED) $cell
+load $cell
+
+# Both pairs share their taps' places, so that the qa and qb columns of the
+# two stand in one line. The p pair lies above, its gate lines facing the n
+# pair's, with B's gate line and bus nearer its strip where the n pair has
+# A's, so that qa and qb meet the same lines and columns of the same length.
+set halfspan [expr {max([dict get [sca::pair_plan n $n_width $n_length $n_pattern common] halfspan],
+                        [dict get [sca::pair_plan p $p_width $p_length $p_pattern split] halfspan])}]
+set n [sca::pair n $n_width $n_length $n_pattern common \
+    {da qa db qb ga qb gb qa s vss body vss} -halfspan $halfspan]
+set p [sca::pair p $p_width $p_length $p_pattern split \
+    {da qa db qb ga qb gb qa sa sa sb sb body vdd} \
+    -y [lindex [dict get $n extent] 3] -first down -near B -halfspan $halfspan]
+
+# qa and qb: each the n pair's column up to the p pair's
+foreach net {qa qb} {
+    lassign [lindex [dict get $n columns $net] 0] x0 y0 x1 y1
+    lassign [lindex [dict get $p columns $net] 0] px0 py0 px1 py1
+    if {abs($x0 - $px0) > 1e-6 || abs($x1 - $px1) > 1e-6} {
+        error "the $net columns of the two pairs are not in one line"
+    }
+    sca::rect metal1 $x0 $y1 $x1 $py0
+}
+
+# Ports on metal1
+sca::port qa {*}[lindex [dict get $n columns qa] 0]
+sca::port qb {*}[lindex [dict get $n columns qb] 0]
+sca::port sa {*}[lindex [dict get $p columns sa] 0]
+sca::port sb {*}[lindex [dict get $p columns sb] 0]
+sca::port vdd {*}[lindex [dict get $p lines vdd] 0]
+sca::port vss {*}[lindex [dict get $n lines vss] 0]
+
+# Junctions of both pairs, and the gates of each side
+set junctions [dict get $n junctions]
+dict for {net figures} [dict get $p junctions] {
+    lassign $figures area perimeter
+    if {![dict exists $junctions $net]} {dict set junctions $net {0 0}}
+    lassign [dict get $junctions $net] total_area total_perimeter
+    dict set junctions $net [list [expr {$total_area + $area}] [expr {$total_perimeter + $perimeter}]]
+}
+set fingers {}
+foreach side {n p} {
+    dict for {kind count} [dict get [set $side] fingers] {
+        dict set fingers "$side $kind" $count
+    }
+}
+
+set out [file join $root build gds]
+file mkdir $out
+gds write [file join $out $cell.gds]
+sca::pair_report [file join $out $cell.junctions] $cell $junctions $fingers \
+    [expr {max([dict get $n reach], [dict get $p reach])}]
+quit -noprompt

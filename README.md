@@ -10,8 +10,8 @@ of MOSFET Subthreshold Operation", section 4.
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the guard ring check,
-the comparator's common-centroid input pair and the hand model that sizes the
-arrays are built so far.
+the comparator's common-centroid input pair and latch pair and the hand model
+that sizes the arrays are built so far.
 
 ## Commands
 
@@ -184,6 +184,31 @@ of `s` a second time on the first dummy (14.06 um2 on `s` against the
 | `ga`, `gb` | gates of A and B |
 | `s` | common source |
 | `body` | n-well and its tap, gates of the dummies |
+
+## Latch pair
+
+`sca_latchpair` is the comparator's regenerative stage, two cross-coupled
+inverters drawn with `sca::pair` as two strips whose gate lines face each
+other. The n strip holds `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`,
+gate `qa`) on the common source `vss`, the p strip `xpa` (drain `qa`, gate
+`qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`), each in the
+row ABBA with 4 fingers of W 1 um and L 0.15 um a device, the generator's
+starting sizes. Off pfets with their gate on `vdd` part `sa` from `sb` where
+an A unit meets a B unit, and every strip begins and ends with a dummy. One
+metal1 column on each side joins `qa` (right) and `qb` (left) to both
+drains and to the other side's gates. The cell carries its own substrate
+tap and the n-tap of its p strip's n-well, and its area is 64.1 um2 (8.23 by
+7.79 um). The extracted wiring is 13.12 fF on `qa` and 13.46 fF on `qb`.
+Both p dummies sit on `sa`, which therefore carries 1.69 um2 of junction
+against 0.84 um2 on `sb`, and the extracted netlist carries the junction of
+all of `sa` a second time on the first dummy (2.96 um2).
+
+| Port | Function |
+|---|---|
+| `qa`, `qb` | the latch outputs, drains of each side and gates of the other |
+| `sa`, `sb` | sources of the p devices, fed by the input pair's drains |
+| `vdd` | n-well and its tap, gates of the p dummies and isolation pfets |
+| `vss` | n sources, substrate tap, gates of the n dummies |
 
 ## Guard ring check
 
