@@ -17,7 +17,7 @@ DRAWN = re.compile(r"^(\S+) junction area (\S+) um2 perimeter (\S+) um$", re.MUL
 CELLS = {
     "sca_ccpair": ({(PFET, ("da", "s"), "ga"): 8, (PFET, ("db", "s"), "gb"): 8, (PFET, ("s", "s"), "body"): 4},
                    {PFET: (2.0, 0.5)}),
-    "sca_ccpair_quarter": ({(PFET, ("da", "s"), "ga"): 4, (PFET, ("db", "s"), "gb"): 4, (PFET, ("s", "s"), "body"): 4},
+    "sca_ccpair_half": ({(PFET, ("da", "s"), "ga"): 4, (PFET, ("db", "s"), "gb"): 4, (PFET, ("s", "s"), "body"): 4},
                            {PFET: (2.0, 0.5)}),
     "sca_latchpair": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
                        (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,

@@ -1,9 +1,5 @@
-# Writes a deck of lone pfet_01v8 pairs for the matching study: COUNT pairs of
-# FINGERS fingers of W by L per device, each pair's common source fed with
-# 5 uA per finger, both drains held at 0 V, gate A at the array-output common
-# mode of 0.2 V and gate B swept around it. It prints each pair's offset, the
-# gate-B step at which the two drain currents are equal, and the delvto that
-# the kit's mismatch gave each finger.
+# Deck of lone pfet_01v8 pairs for the matching study, at the bias of the
+# matching bench, printing each pair's offset and each finger's delvto
 # Usage: tclsh deck.tcl SEED WIDTH LENGTH FINGERS COUNT
 
 source [file join [file dirname [info script]] .. .. layout lib device.tcl]

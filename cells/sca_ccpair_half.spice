@@ -1,11 +1,11 @@
-* sca_ccpair_quarter: the second area of the pfet matching run, pfets A and B
+* sca_ccpair_half: the second area of the pfet matching run, pfets A and B
 * of 4 fingers each, W 2 um L 0.5 um, in the common-centroid rows AB and BA,
 * drawn as sca_ccpair. Every row begins and ends with a dummy, gate on body
 * and drain and source on s. Junction areas and perimeters are those that Magic
 * extracts from the drawn strips, shared regions split evenly between their two
 * devices.
 
-.subckt sca_ccpair_quarter da db ga gb s body
+.subckt sca_ccpair_half da db ga gb s body
 
 * row 1, AB
 xdummy1 s body s body sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.57 pd=4.57 as=0.28 ps=2.28

@@ -1,6 +1,6 @@
-# sca_ccpair_quarter: the second area of the pfet matching run, drawn as
+# sca_ccpair_half: the second area of the pfet matching run, drawn as
 # sca_ccpair with one unit of two fingers a device in each row.
-# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_ccpair_quarter.tcl
+# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_ccpair_half.tcl
 
 set finger_width 2.0
 set finger_length 0.5
@@ -8,7 +8,7 @@ set pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]
-set cell sca_ccpair_quarter
+set cell sca_ccpair_half
 
 drc off
 cellname rename (UNNAMED) $cell

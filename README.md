@@ -169,7 +169,7 @@ a pattern whose A and B units do not share a centroid in x and y.
 `sca_ccpair` is the comparator's input pair: pfet_01v8 of W 2 um and L 0.5 um
 in the rows ABBA and BAAB with a common source, 8 fingers and 8 um2 of gate a
 device, four dummies, and the n-tap of its own n-well. Its area is
-113.8 um2 (11.67 by 9.75 um). `sca_ccpair_quarter` is drawn the same way in
+113.8 um2 (11.67 by 9.75 um). `sca_ccpair_half` is drawn the same way in
 the rows AB and BA, 4 fingers and 4 um2 a device, for the pfet matching run;
 its area is 83.4 um2 (8.55 by 9.75 um). Each drain carries 0.28 um2 of
 junction a unit, the least that the rules allow. The extracted wiring is the
