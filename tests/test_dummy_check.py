@@ -69,6 +69,23 @@ def test_missing_dummy_fails(tmp_path, strips, direction, corner, end):
     assert line.startswith(f"dummies: FAIL strip at {corner} um, {end} end: no dummy, drain and source not shorted")
 
 
+# G shorts the dummy's sides but gives its gate a net of its own, which holds
+# it neither on its body nor at Vgs = 0
+@pytest.mark.parametrize("strips, end", [("{G A A D}", "left"), ("{D A A G}", "right"),
+                                         ("{D D G}", "right"), ("{G D}", "left")])
+def test_dummy_gate_on_its_own_net_fails(tmp_path, strips, end):
+    code, line = judge(tmp_path, strips)
+    assert code == 1
+    assert line.startswith(f"dummies: FAIL strip at {FIRST} um, {end} end: dummy gate on ")
+    assert ", neither its body " in line
+
+
+def test_lone_dummy_with_its_gate_on_its_own_net_fails(tmp_path):
+    code, line = judge(tmp_path, "{G}")
+    assert code == 1
+    assert line.startswith(f"dummies: FAIL strip at {FIRST} um, only gate: dummy gate on ")
+
+
 # O leaves the dummy's outer side open, L joins both sides by a label name only
 @pytest.mark.parametrize("strips, end", [("{O A A D}", "left"), ("{D A A O}", "right"), ("{L A A D}", "left")])
 def test_dummy_not_shorted_fails(tmp_path, strips, end):

@@ -100,7 +100,7 @@ proc dummies_equal {a b} {
 }
 
 # Devices of an .ext file as dicts of their marker box and the canonical
-# names of their gate and diffusion terminals
+# names of their body, gate and diffusion terminals
 proc dummies_devices {path} {
     set file [open $path]
     set lines [split [read $file] \n]
@@ -128,23 +128,36 @@ proc dummies_devices {path} {
         while {[llength $fields] && [string first = [lindex $fields 0]] >= 0} {
             set fields [lrange $fields 1 end]
         }
+        set body [lindex $fields 0]
+        if {[info exists parent($body)]} {set body [dummies_root parent $body]}
         set terminals {}
         foreach {name length attributes} [lrange $fields 1 end] {
             if {[info exists parent($name)]} {set name [dummies_root parent $name]}
             lappend terminals $name
         }
-        lappend devices [dict create box $box terminals $terminals line $line \
+        lappend devices [dict create box $box body $body terminals $terminals line $line \
             parsed [expr {[llength $fields] % 3 == 1}]]
     }
     return $devices
 }
 
+# A dummy is held off with its gate on its body, or on its own diffusion at
+# Vgs = 0. Returns the failure, or an empty string.
+proc dummies_gate_off {name side gate} {
+    lassign [dict get $gate terminals] poly diffusion
+    set body [dict get $gate body]
+    if {$poly eq $body || $poly eq $diffusion} {return ""}
+    return "$name, $side: dummy gate on $poly, neither its body $body nor its diffusion $diffusion"
+}
+
 # First failure of one strip, or an empty string. Each gate is a dict of
-# its box and terminals, the gate first.
+# its box, body and terminals, the gate first.
 proc dummies_strip {name gates} {
     if {[llength $gates] == 1} {
         set terminals [lrange [dict get [lindex $gates 0] terminals] 1 end]
-        if {[llength [lsort -unique $terminals]] == 1} {return ""}
+        if {[llength [lsort -unique $terminals]] == 1} {
+            return [dummies_gate_off $name "only gate" [lindex $gates 0]]
+        }
         return "$name, only gate: no dummy, drain and source not shorted ([join $terminals { and }])"
     }
 
@@ -180,7 +193,13 @@ proc dummies_strip {name gates} {
         set terminals [lrange [dict get $gate terminals] 1 end]
         lappend dummies [expr {[llength [lsort -unique $terminals]] == 1}]
     }
-    if {0 ni $dummies} {return ""}
+    if {0 ni $dummies} {
+        foreach index {0 end} side $ends {
+            set failure [dummies_gate_off $name "$side end" [lindex $gates $index]]
+            if {$failure ne ""} {return $failure}
+        }
+        return ""
+    }
 
     # Each end is compared with the inner gates, so that a wrong end does not
     # make the other fail. The pitch is the least spacing between inner
@@ -196,6 +215,8 @@ proc dummies_strip {name gates} {
             set terminals [lrange [dict get $gate terminals] 1 end]
             return "$name, $side: no dummy, drain and source not shorted ([join $terminals { and }])"
         }
+        set failure [dummies_gate_off $name $side $gate]
+        if {$failure ne ""} {return $failure}
 
         set length [lindex $lengths $index]
         set others $inner_lengths
@@ -335,7 +356,7 @@ proc dummies_check {} {
         if {![dict get $device parsed] || [llength [dict get $device terminals]] < 2} {
             return "dummies: FAIL unparsed device line: [dict get $device line]"
         }
-        lappend gates [dict create box $box terminals [dict get $device terminals] \
+        lappend gates [dict create box $box body [dict get $device body] terminals [dict get $device terminals] \
             strip [lindex $piece_strip [lindex $group 0]]]
     }
 

@@ -6,6 +6,7 @@
 #   O  dummy tied to its inner side only, with the outer side open
 #   L  as O, with labels of one name on both sides
 #   A  gate with a poly contact above and diffusion nets of its own
+#   G  both sides joined below as D, the gate on a poly contact above
 # A gate may carry its length in um, as D:0.18. DUMMY_CASE_TYPE p draws pdiff
 # in an n-well, and DUMMY_CASE_DIRECTION y turns the strips by 90 degrees.
 
@@ -84,9 +85,15 @@ proc strip {gates y0} {
         set centre [expr {($gx0 + $gx1) / 2.0}]
         set endcap $sca::rule(poly_endcap)
         sca::rect poly $gx0 [expr {$y0 - $endcap}] $gx1 [expr {$y0 + $width + $endcap}]
-        if {$kind eq "A"} {
+        if {$kind in {A G}} {
             set pad [sca::poly_contact $centre [expr {$y0 + $gate_above}]]
             sca::rect poly $gx0 [expr {$y0 + $width}] $gx1 [lindex $pad 1]
+        }
+        if {$kind eq "A"} continue
+        if {$kind eq "G"} {
+            lassign [lindex $contacts $i] left_x0 left_x1
+            lassign [lindex $contacts [expr {$i + 1}]] right_x0 right_x1
+            sca::rect locali $left_x0 [expr {$y0 + $pad_below}] $right_x1 [expr {$y0 + $li_low}]
             continue
         }
         set pad [sca::poly_contact $centre [expr {$y0 + $gate_below}]]

@@ -227,7 +227,7 @@ check of their own, below.
 
 `layout/check/dummies LAYOUT.gds CELL` confirms that every diffusion strip of
 `CELL` that holds a transistor begins and ends with a dummy, a transistor
-whose drain and source are on one net. A strip is connected diffusion with
+whose drain and source are on one net and whose gate holds it off. A strip is connected diffusion with
 the channels under its gates, and tap diffusion is none. The check reads the
 layout in Magic and flattens the cell. Strips and gates come from the
 layout's diffusion and poly, and nets from Magic's extraction of the
@@ -238,8 +238,12 @@ Each end dummy must have the length of the strip's inner gates and stand at
 their pitch, the least spacing between two inner gates, to within less than
 one grid step of 5 nm, so that one step off fails. A strip with one inner
 gate has no pitch of its own, and its two end spacings are only compared
-with each other. Gates inside a strip are not judged, a strip whose every
-gate is a dummy passes, and the gate net of a dummy is not looked at. Strips
+with each other. An end dummy's gate must be on its body, the well or
+substrate node that Magic's extraction gives the device, or on its own
+diffusion, where Vgs is zero. Whether the dummy's diffusion is the pair's
+source or one of its drains is not judged, since the extraction does not
+tell the two apart. Gates inside a strip are not judged, and a strip whose
+every gate is a dummy passes when its end gates are held off. Strips
 may run along x or y. A strip that bends, a gate that is not a rectangle and
 a gate without exactly one extracted device fail as not judged.
 
