@@ -6,8 +6,9 @@ GR5) and the first case of the second review of the plan (R2-1), with its fix
 and the test or run of this project that covers it. The project skeleton, the
 unit cell ``sca_unit`` with its ``leakage`` bench, the hand model with its
 fit, tolerance rule and array study, the operating-point runner with its
-convergence test, and the array primitives with the guard ring check are built
-today, so most findings name a part that is not built yet. Severities are
+convergence test, the array primitives with the guard ring check, and the
+comparator's pair primitives with the dummy check and the pfet matching run
+are built today, so most findings name a part that is not built yet. Severities are
 those that the design review gives.
 
 .. list-table::
@@ -103,7 +104,13 @@ those that the design review gives.
        latch adds its share. The limit is 7 mV.
      - The input pair is sized at about 400 times the minimum area, from the
        pfet's own matching measured on a lone pair at two areas.
-     - Not built yet. The matching run of the comparator issue will cover it.
+     - Handled for the input pair alone. The pfet matching study gives a
+       Pelgrom coefficient of 8.03 mV um, about 21 mV for a minimum device,
+       so the 60 mV premise was the nfet's. The input pair ``sca_ccpair`` has
+       8 um2 a device, 127 times the minimum area, and the sign-off row
+       ``pair_offset_sigma`` holds it to 3.5 mV (2.92 mV at worst in the
+       sign-off run of the comparator primitives). The comparator's own
+       offset row waits for the comparator.
    * - DR7
      - Medium
      - If ``resp`` has the wrong sense, the transistor-level bits are inverted

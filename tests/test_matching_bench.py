@@ -116,3 +116,49 @@ def test_study_reader_fails_on_a_garbled_value(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("vos1                =  1.0e-0x3\n")
     assert study_pairs(log, 1).returncode != 0
+
+
+def pelgrom_fit(table, areas="1 16", check="4"):
+    return subprocess.run(["awk", "-v", "width=2.0", "-v", "gate_length=0.5", "-v", "corner=tt_low",
+                           "-v", f"areas={areas}", "-v", f"check={check}", "-f", STUDY / "fit.awk", table],
+                          capture_output=True, text=True)
+
+
+def table_row(area, sigma, width="2.0", corner="tt_low"):
+    return f"| {width} | 0.5 | 1 | {area:.3f} | {corner} | {sigma:.2f} | 1.00 | 0.999 | 1.00 |\n"
+
+
+# sigma = 8 / root(area) at 1 and 16 um2 fits 8 mV um exactly; the 4 um2 row
+# reads 10 % high, and rows of another width or corner must not enter
+def test_pelgrom_fit_of_a_known_table(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| W (um) | L (um) |\n|---|---|\n" + table_row(1, 8.0) + table_row(16, 2.0)
+                     + table_row(4, 4.4) + table_row(4, 9.9, width="4.0") + table_row(1, 20.0, corner="ss_hot"))
+    fit = pelgrom_fit(table)
+    assert fit.returncode == 0, fit.stderr
+    assert fit.stdout.split("|")[1:6] == [" tt_low ", " 8.00 ", " 4.00 ", " 4.40 ", " +10.0 "]
+
+
+def test_pelgrom_fit_weighs_both_areas(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(table_row(1, 8.0) + table_row(16, 3.0) + table_row(4, 4.0))
+    first = pelgrom_fit(table).stdout.split("|")[2]
+    reversed_table = tmp_path / "reversed.md"
+    reversed_table.write_text(table_row(16, 3.0) + table_row(1, 8.0) + table_row(4, 4.0))
+    assert pelgrom_fit(reversed_table).stdout.split("|")[2] == first == " 8.24 "
+
+
+@pytest.mark.parametrize("text", [table_row(1, 8.0) + table_row(4, 4.0),
+                                  table_row(1, 8.0) + table_row(16, 2.0),
+                                  table_row(1, 8.0) + table_row(16, 2.0).replace("2.00", "2.0x") + table_row(4, 4.0),
+                                  table_row(1, 8.0) + "| 2.0 | 0.5 | 16.000 | tt_low | 2.00 |\n" + table_row(4, 4.0)])
+def test_pelgrom_fit_fails_on_a_missing_or_garbled_row(text, tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(text)
+    fit = pelgrom_fit(table)
+    assert fit.returncode != 0
+    assert fit.stdout == ""
+
+
+def test_pelgrom_fit_fails_on_a_missing_table(tmp_path):
+    assert pelgrom_fit(tmp_path / "none.md").returncode != 0

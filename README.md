@@ -20,7 +20,7 @@ built so far.
     make check    # the tests, then the whole sign-off run
 
 `.ci/run` is what CI runs: it installs what is missing, then calls both
-commands and prints the open items. Four targets run outside CI and rewrite
+commands and prints the open items. Five targets run outside CI and rewrite
 committed results.
 
 | Target | Writes | Time on 8 cores |
@@ -29,6 +29,7 @@ committed results.
 | `make fit` | the device sweeps and the hand model's parameters | under a minute |
 | `make array-study` | the array study tables for both gate modes | about 40 minutes |
 | `make tolerances` | `benches/tolerances.spice` for the chosen load | about 2 minutes |
+| `make matching-study` | the pfet matching table with its Pelgrom fit | about 10 minutes on 4 jobs |
 
 The scripts that the reports name, `benches/mismatch/run`,
 `benches/array_study/population`, `benches/sim_cost/run`,
@@ -254,6 +255,17 @@ top) and the reason, and exits 1. A missing or unreadable file, a file that
 Magic does not read whole, an unknown or empty cell and a cell without a
 transistor fail as well. A check of a small cell takes about 0.3 s.
 
+## Pfet matching
+
+The pfet matching study sweeps lone pfet_01v8 pairs over gate area and
+finger shape at the three corners of the offset row, and fits the Pelgrom
+coefficient. The `matching` bench measures the offset of the drawn
+`sca_ccpair` and `sca_ccpair_half` for sign-off, 64 mismatch samples at
+each of those corners. The row `pair_offset_sigma` holds the input pair to
+3.5 mV, and `half_pair_offset_sigma` holds the half pair within 15 % of the
+fit's prediction. The pfet matching report gives the method, the figures
+and the reasons for the input pair's size.
+
 ## Hand model
 
 `scapuf/model.py` solves equation 1 of the paper for every device of an
@@ -290,6 +302,7 @@ each corner.
 | `layout/primitives/`, `layout/blocks/` | one generator per cell |
 | `layout/check/` | layout checks of our own |
 | `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
+| `studies/` | the pfet matching study |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests, own cases, fault patches |
