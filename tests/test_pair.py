@@ -19,10 +19,10 @@ CELLS = {
                    {PFET: (2.0, 0.5)}),
     "sca_ccpair_half": ({(PFET, ("da", "s"), "ga"): 4, (PFET, ("db", "s"), "gb"): 4, (PFET, ("s", "s"), "body"): 4},
                            {PFET: (2.0, 0.5)}),
-    "sca_latchpair": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
-                       (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
-                       (PFET, ("sa", "sa"), "vdd"): 2},
-                      {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
+    "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
+                   (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
+                   (PFET, ("sa", "sa"), "vdd"): 2},
+                  {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
 }
 
 

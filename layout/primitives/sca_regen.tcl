@@ -1,7 +1,7 @@
-# sca_latchpair: the comparator's regenerative stage, two cross-coupled
+# sca_regen: the comparator's regenerative stage, two cross-coupled
 # inverters drawn as two matched pairs: an n strip with common source vss and
 # a p strip with split sources sa and sb, gates on the other side's drain.
-# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_latchpair.tcl
+# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_regen.tcl
 
 set n_width 1.0
 set n_length 0.15
@@ -12,7 +12,7 @@ set p_pattern {ABBA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]
-set cell sca_latchpair
+set cell sca_regen
 
 drc off
 cellname rename (UNNAMED) $cell

@@ -1,4 +1,4 @@
-* sca_latchpair: the comparator's cross-coupled inverters. The n strip holds
+* sca_regen: the comparator's cross-coupled inverters. The n strip holds
 * xna (d=qa g=qb) and xnb (d=qb g=qa) on the common source vss, the p strip xpa
 * (d=qa g=qb s=sa) and xpb (d=qb g=qa s=sb) on split sources, in the rows ABBA,
 * 4 fingers of W 1 um L 0.15 um a device. Off pfets with their gate on vdd part
@@ -7,7 +7,7 @@
 * Junction areas and perimeters are those that Magic extracts from the drawn
 * strips, shared regions split evenly between their two devices.
 
-.subckt sca_latchpair qa qb sa sb vdd vss
+.subckt sca_regen qa qb sa sb vdd vss
 
 * n strip, ABBA
 xndummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 pd=2.57 as=0.14 ps=1.28

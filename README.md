@@ -186,9 +186,9 @@ of `s` a second time on the first dummy (14.06 um2 on `s` against the
 | `s` | common source |
 | `body` | n-well and its tap, gates of the dummies |
 
-## Latch pair
+## Regenerative stage
 
-`sca_latchpair` is the comparator's regenerative stage, two cross-coupled
+`sca_regen` is the comparator's regenerative stage, two cross-coupled
 inverters drawn with `sca::pair` as two strips whose gate lines face each
 other. The n strip holds `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`,
 gate `qa`) on the common source `vss`, the p strip `xpa` (drain `qa`, gate
