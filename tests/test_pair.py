@@ -21,7 +21,7 @@ CELLS = {
                            {PFET: (2.0, 0.5)}),
     "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
                    (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
-                   (PFET, ("sa", "sa"), "vdd"): 2},
+                   (PFET, ("sa", "sa"), "vdd"): 2, (PFET, ("sb", "sb"), "vdd"): 2},
                   {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
 }
 

@@ -1,6 +1,7 @@
 # sca_regen: the comparator's regenerative stage, two cross-coupled
 # inverters drawn as two matched pairs: an n strip with common source vss and
-# a p strip with split sources sa and sb, gates on the other side's drain.
+# two p strips with split sources sa and sb, gates on the other side's drain.
+# The p rows AB and BA put one end dummy on each of sa and sb.
 # Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_regen.tcl
 
 set n_width 1.0
@@ -8,7 +9,7 @@ set n_length 0.15
 set n_pattern {ABBA}
 set p_width 1.0
 set p_length 0.15
-set p_pattern {ABBA}
+set p_pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]

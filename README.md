@@ -189,20 +189,33 @@ of `s` a second time on the first dummy (14.06 um2 on `s` against the
 ## Regenerative stage
 
 `sca_regen` is the comparator's regenerative stage, two cross-coupled
-inverters drawn with `sca::pair` as two strips whose gate lines face each
-other. The n strip holds `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`,
-gate `qa`) on the common source `vss`, the p strip `xpa` (drain `qa`, gate
-`qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`), each in the
-row ABBA with 4 fingers of W 1 um and L 0.15 um a device, the generator's
-starting sizes. Off pfets with their gate on `vdd` part `sa` from `sb` where
-an A unit meets a B unit, and every strip begins and ends with a dummy. One
-metal1 column on each side joins `qa` (right) and `qb` (left) to both
-drains and to the other side's gates. The cell carries its own substrate
-tap and the n-tap of its p strip's n-well, and its area is 64.1 um2 (8.23 by
-7.79 um). The extracted wiring is 13.12 fF on `qa` and 13.46 fF on `qb`.
-Both p dummies sit on `sa`, which therefore carries 1.69 um2 of junction
-against 0.84 um2 on `sb`, and the extracted netlist carries the junction of
-all of `sa` a second time on the first dummy (2.96 um2).
+inverters drawn with `sca::pair` as an n strip and two p strips. The n strip
+holds `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`, gate `qa`) on the
+common source `vss` in the row ABBA. The p strips hold `xpa` (drain `qa`,
+gate `qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`) in the
+rows AB and BA, and the lower one's gate lines face the n strip's. Each
+device has 4 fingers of W 1 um and L 0.15 um, the generator's starting sizes.
+Off pfets with their gate on `vdd` part `sa` from `sb` where an A unit meets
+a B unit, and every strip begins and ends with a dummy, so each p row has one
+end dummy on `sa` and one on `sb`. One metal1 column on each side joins `qa`
+(right) and `qb` (left) to both drains and to the other side's gates. The
+cell carries its own substrate tap and the n-tap of its p strips' n-well.
+
+A single p row ABBA put both p dummies on `sa`, which then carried twice the
+junction of `sb`, in 64.1 um2. The rows AB and BA cost a third strip and
+balance the sources, an imbalance that would have become offset. The figures below are from make gds and signoff run of
+the change that drew them.
+
+| Figure | Value |
+|---|---|
+| size | 7.37 by 11.755 um, 86.6 um2 |
+| junction on `sa`, `sb` | 1.69 um2 each |
+| junction on `qa`, `qb` | 1.12 um2 each |
+| wiring on `qa`, `qb` | 16.28 fF, 16.57 fF |
+| wiring on `sa`, `sb` | 7.29 fF, 7.25 fF |
+
+The extracted netlist carries the junction of all of `sa` and of all of
+`sb` a second time on the first dummy of each.
 
 | Port | Function |
 |---|---|
