@@ -523,3 +523,30 @@ proc sca::pair_report {path cell junctions fingers reach} {
     puts $report [format "tap reach %.2f um" $reach]
     close $report
 }
+
+# Draw a cell of one pair from the arguments of sca::pair: its ports on the
+# first joining column of each net and on the body line of the first row,
+# and in folder the cell's GDS and junction report.
+proc sca::pair_cell {cell type width length pattern mode nets folder} {
+    sca::magic drc off
+    sca::magic cellname rename (UNNAMED) $cell
+    sca::magic load $cell
+
+    set pair [sca::pair $type $width $length $pattern $mode $nets]
+
+    # ports on metal1, in the order of the nets
+    set body [dict get $nets body]
+    set ports {}
+    foreach net [dict values $nets] {
+        if {$net ne $body && $net ni $ports} {lappend ports $net}
+    }
+    foreach net $ports {
+        sca::port $net {*}[lindex [dict get $pair columns $net] 0]
+    }
+    sca::port $body {*}[lindex [dict get $pair lines $body] 0]
+
+    file mkdir $folder
+    sca::magic gds write [file join $folder $cell.gds]
+    sca::pair_report [file join $folder $cell.junctions] $cell \
+        [dict get $pair junctions] [dict get $pair fingers] [dict get $pair reach]
+}

@@ -165,6 +165,10 @@ turns, so that over two rows A and B see the same wiring. Tap columns beside
 the strip ends carry the body, and the nets' joining columns stand outside
 them. The procedure refuses an empty pattern, a letter other than A and B and
 a pattern whose A and B units do not share a centroid in x and y.
+`sca::pair_cell` draws a cell that holds one pair, with a port on the first
+joining column of each net and on the body line, and writes its GDS and its
+junction report, so that the generator of such a cell holds only its
+parameters and one call.
 
 `sca_ccpair` is the comparator's input pair: pfet_01v8 of W 2 um and L 0.5 um
 in the rows ABBA and BAAB with a common source, 8 fingers and 8 um2 of gate a
