@@ -172,3 +172,13 @@ def test_magic_without_result_fails(clean, tmp_path):
     fake.chmod(0o755)
     environment = dict(os.environ, PATH=f"{tmp_path}:{os.environ['PATH']}")
     assert check(clean, environment=environment) == (1, "dummies: FAIL magic wrote no result")
+
+
+@pytest.mark.parametrize("cell, strips", [
+    ("sca_ccpair", 2), ("sca_ccpair_half", 2), ("sca_ccpair_n", 1),
+    ("sca_latchpair", 1), ("sca_latchpair_p", 1), ("sca_regen", 3),
+])
+def test_pair_cells_end_in_dummies(cell, strips):
+    layout = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert layout.is_file(), f"{layout} is missing: run make"
+    assert check(layout, cell) == (0, f"dummies: {strips} strips of {cell} end in dummies")

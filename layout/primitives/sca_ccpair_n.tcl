@@ -1,0 +1,14 @@
+# sca_ccpair_n: a small common-centroid pair of nfets in one row, with
+# dummies and its own substrate tap.
+# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_ccpair_n.tcl
+
+set type n
+set finger_width 1.0
+set finger_length 0.15
+set pattern {ABBA}
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root layout lib pair.tcl]
+sca::pair_cell sca_ccpair_n $type $finger_width $finger_length $pattern common \
+    {da da db db ga ga gb gb s s body body} [file join $root build gds]
+quit -noprompt
