@@ -87,22 +87,38 @@ def test_schematic_carries_drawn_junctions(cell):
         assert wanted[net] == pytest.approx(drawn[net], abs=1e-6), net
 
 
+def extracted(cell):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run make netlists"
+    return devices(path)
+
+
+def dummy_nets(found):
+    return {drain for drain, _gate, source, *_ in found if drain == source}
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_extraction_keeps_every_finger(cell):
-    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert extracted.is_file(), f"{extracted} is missing: run make netlists"
     expected, sizes = CELLS[cell]
-    found = devices(extracted)
+    found = extracted(cell)
     assert kinds(found) == Counter(expected)
     for *_nets, model, values in found:
         assert (values["w"], values["l"]) == sizes[model]
 
-    # Magic gives a dummy, whose drain and source are one node, a single
-    # terminal, and ext2spice then puts the whole node's junction on the first
-    # dummy of that net; every other net carries what was drawn.
-    dummy_nets = {drain for drain, gate, source, *_ in found if drain == source}
+    # nets without a dummy carry what was drawn
     extracted_totals, wanted = totals(found), totals(schematic(cell))
-    for net in set(wanted) - dummy_nets:
+    for net in set(wanted) - dummy_nets(found):
+        assert extracted_totals[net] == pytest.approx(wanted[net], abs=1e-6), net
+
+
+@pytest.mark.xfail(strict=True, reason="Magic gives a dummy, whose drain and source are one node, a single "
+                   "terminal, and ext2spice then puts the whole node's junction a second time on the first dummy "
+                   "of that net (s in sca_ccpair 14.06 against 7.88 um2 drawn)")
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_carries_drawn_junctions_on_dummy_nets(cell):
+    found = extracted(cell)
+    extracted_totals, wanted = totals(found), totals(schematic(cell))
+    for net in dummy_nets(found):
         assert extracted_totals[net] == pytest.approx(wanted[net], abs=1e-6), net
 
 
