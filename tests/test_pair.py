@@ -87,6 +87,14 @@ def test_schematic_carries_drawn_junctions(cell):
         assert wanted[net] == pytest.approx(drawn[net], abs=1e-6), net
 
 
+# an end dummy on each of sa and sb in every p row
+def test_regen_sources_carry_equal_junctions():
+    report = ROOT / "build" / "gds" / "sca_regen.junctions"
+    assert report.is_file(), f"{report} is missing: run make"
+    drawn = {net: (float(area), float(perimeter)) for net, area, perimeter in DRAWN.findall(report.read_text())}
+    assert drawn["sa"] == drawn["sb"]
+
+
 def extracted(cell):
     path = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert path.is_file(), f"{path} is missing: run make netlists"

@@ -10,9 +10,9 @@ of MOSFET Subthreshold Operation", section 4.
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
-common-centroid input pair and latch pair, the guard ring and dummy gate
-checks, the pfet matching run and the hand model that sizes the arrays are
-built so far.
+common-centroid pairs, latch pairs and regenerative stage, the guard ring
+and dummy gate checks, the pfet matching run and the hand model that sizes
+the arrays are built so far.
 
 ## Commands
 
@@ -170,25 +170,74 @@ joining column of each net and on the body line, and writes its GDS and its
 junction report, so that the generator of such a cell holds only its
 parameters and one call.
 
-`sca_ccpair` is the comparator's input pair: pfet_01v8 of W 2 um and L 0.5 um
-in the rows ABBA and BAAB with a common source, 8 fingers and 8 um2 of gate a
-device, four dummies, and the n-tap of its own n-well. Its area is
-113.8 um2 (11.67 by 9.75 um). `sca_ccpair_half` is drawn the same way in
-the rows AB and BA, 4 fingers and 4 um2 a device, for the pfet matching run;
-its area is 83.4 um2 (8.55 by 9.75 um). Each drain carries 0.28 um2 of
-junction a unit, the least that the rules allow. The extracted wiring is the
-same for A and B: 11.34 fF on each drain and 7.37 fF on each gate in
-`sca_ccpair`. Magic gives a dummy, whose drain and source are one node, a
-single terminal, and the extracted netlist then carries the junction of all
-of `s` a second time on the first dummy (14.06 um2 on `s` against the
-7.88 um2 drawn); the drains carry what is drawn.
+Three cells hold one pair with a common source. `sca_ccpair` is the
+comparator's input pair, `sca_ccpair_half` the second area of the pfet
+matching run, and `sca_ccpair_n` a small nfet pair. The pfet pairs lie in
+their own n-well with its n-tap, and the nfet pair has its own p-tap. Every
+region between two gates is 0.28 um long, the least that a contact and its
+spacing to the gates allow. The sizes and drawn junctions are from make gds
+of this change.
+
+| Cell | Device | W, L | Rows | Fingers a device | Dummies | Size | Area |
+|---|---|---|---|---|---|---|---|
+| `sca_ccpair` | pfet_01v8 | 2 um, 0.5 um | ABBA, BAAB | 8 | 4 | 11.67 by 9.75 um | 113.78 um2 |
+| `sca_ccpair_half` | pfet_01v8 | 2 um, 0.5 um | AB, BA | 4 | 4 | 8.55 by 9.75 um | 83.36 um2 |
+| `sca_ccpair_n` | nfet_01v8 | 1 um, 0.15 um | ABBA | 4 | 2 | 8.17 by 3.87 um | 31.62 um2 |
+
+The extracted wiring is from signoff run of this change.
+
+| Cell | Junction of `da`, `db` | Junction of `s` | Wiring of `da`, `db` | Wiring of `ga` | Wiring of `gb` |
+|---|---|---|---|---|---|
+| `sca_ccpair` | 2.24 um2 each | 7.88 um2 | 11.34 fF each | 7.37 fF | 7.37 fF |
+| `sca_ccpair_half` | 1.12 um2 each | 5.64 um2 | 7.97 fF each | 4.59 fF | 4.59 fF |
+| `sca_ccpair_n` | 0.56 um2 each | 1.97 um2 | 4.04 fF each | 2.14 fF | 1.75 fF |
+
+Over two rows A and B see the same wiring. In the single row of
+`sca_ccpair_n`, A's gate line is the near one and carries more than B's.
+
+Magic gives a dummy, whose drain and source are one node, a single
+terminal. The extracted netlist of every pair cell then carries the junction
+of a net that a dummy joins a second time on that net's first dummy, 14.06
+um2 on `s` in `sca_ccpair` against the 7.88 um2 drawn. The other nets carry
+what is drawn. The pair tests list this as an expected failure.
+
+The three cells have the same ports.
 
 | Port | Function |
 |---|---|
 | `da`, `db` | drains of A and B |
 | `ga`, `gb` | gates of A and B |
 | `s` | common source |
-| `body` | n-well and its tap, gates of the dummies |
+| `body` | gates of the dummies, and the n-well and its tap in the pfet pairs or the p-tap in `sca_ccpair_n` |
+
+## Latch pair
+
+`sca_latchpair` is a cross-coupled pair of one type, drawn by
+`sca::pair_cell` from the type, W, L and pattern at the top of its
+generator. A's drain and B's gate are `outp`, B's drain and A's gate `outn`,
+and both sources are on `s`. It is signed off as nfet_01v8 of W 1 um and
+L 0.15 um in the row ABBA, 4 fingers a device, with a dummy at both ends of
+the strip and its own p-tap. `sca_latchpair_p` is the same pair of
+pfet_01v8, in its own n-well with its n-tap. Both cells measure 7.37 by
+3.825 um, 28.19 um2, in make gds of this change. They are narrower than
+`sca_ccpair_n` because each cross-coupled net needs only one joining column.
+Each output carries 0.56 um2 of junction and `s` 1.97 um2.
+
+| Cell | Wiring of `outp` | Wiring of `outn` |
+|---|---|---|
+| `sca_latchpair` | 5.96 fF | 6.24 fF |
+| `sca_latchpair_p` | 5.98 fF | 6.25 fF |
+
+The wiring is from signoff run of this change. As in `sca_ccpair_n`, the
+single row puts A's gate line nearest the strip, and its net, here `outn`,
+carries more than `outp`.
+
+| Port | Function |
+|---|---|
+| `outp` | A's drain and B's gate |
+| `outn` | B's drain and A's gate |
+| `s` | common source |
+| `body` | gates of the dummies, and the p-tap in `sca_latchpair` or the n-well and its tap in `sca_latchpair_p` |
 
 ## Regenerative stage
 
@@ -206,9 +255,10 @@ end dummy on `sa` and one on `sb`. One metal1 column on each side joins `qa`
 cell carries its own substrate tap and the n-tap of its p strips' n-well.
 
 A single p row ABBA put both p dummies on `sa`, which then carried twice the
-junction of `sb`, in 64.1 um2. The rows AB and BA cost a third strip and
-balance the sources, an imbalance that would have become offset. The figures below are from make gds and signoff run of
-the change that drew them.
+junction of `sb`, in 64.1 um2, and such an imbalance becomes offset in the
+comparator. The rows AB and BA cost a third strip and balance the sources.
+The size and junctions below are from make gds of this change and the
+wiring from signoff run of this change.
 
 | Figure | Value |
 |---|---|
@@ -265,7 +315,8 @@ when every strip passes. Otherwise it prints `dummies: FAIL` with the first
 failing strip's lower left corner in um, its end (left, right, bottom or
 top) and the reason, and exits 1. A missing or unreadable file, a file that
 Magic does not read whole, an unknown or empty cell and a cell without a
-transistor fail as well. A check of a small cell takes about 0.3 s.
+transistor fail as well. A check of a small cell takes about 0.3 s. The
+tests run the check on every pair cell.
 
 ## Hand model
 
