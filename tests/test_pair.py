@@ -19,11 +19,11 @@ CELLS = {
                    {PFET: (2.0, 0.5)}),
     "sca_ccpair_half": ({(PFET, ("da", "s"), "ga"): 4, (PFET, ("db", "s"), "gb"): 4, (PFET, ("s", "s"), "body"): 4},
                         {PFET: (2.0, 0.5)}),
-    "sca_ccpair_n": ({(NFET, ("da", "s"), "ga"): 4, (NFET, ("db", "s"), "gb"): 4, (NFET, ("s", "s"), "body"): 2},
+    "sca_ccpair_n": ({(NFET, ("da", "s"), "ga"): 4, (NFET, ("db", "s"), "gb"): 4, (NFET, ("s", "s"), "body"): 4},
                      {NFET: (1.0, 0.15)}),
-    "sca_latchpair": ({(NFET, ("outp", "s"), "outn"): 4, (NFET, ("outn", "s"), "outp"): 4, (NFET, ("s", "s"), "body"): 2},
+    "sca_latchpair": ({(NFET, ("outp", "s"), "outn"): 4, (NFET, ("outn", "s"), "outp"): 4, (NFET, ("s", "s"), "body"): 4},
                       {NFET: (1.0, 0.15)}),
-    "sca_latchpair_p": ({(PFET, ("outp", "s"), "outn"): 4, (PFET, ("outn", "s"), "outp"): 4, (PFET, ("s", "s"), "body"): 2},
+    "sca_latchpair_p": ({(PFET, ("outp", "s"), "outn"): 4, (PFET, ("outn", "s"), "outp"): 4, (PFET, ("s", "s"), "body"): 4},
                         {PFET: (1.0, 0.15)}),
     "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
                    (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
@@ -157,3 +157,75 @@ def test_common_centroid_patterns_draw(pattern, mode, tmp_path):
 def test_pattern_is_refused(pattern, message, tmp_path):
     result = draw(pattern, "common", tmp_path)
     assert result.startswith("error ") and message in result, result
+
+
+# Nets that face each other: each pair must see the same extracted wiring. A
+# part in a hundred of the input pair's 7.4 fF gate wiring is 0.07 fF, a
+# tenth of the imbalance that DR3 of the design review finds costly.
+MIRRORED = {
+    "sca_ccpair": [("da", "db"), ("ga", "gb")],
+    "sca_ccpair_half": [("da", "db"), ("ga", "gb")],
+    "sca_ccpair_n": [("da", "db"), ("ga", "gb")],
+    "sca_latchpair": [("outp", "outn")],
+    "sca_latchpair_p": [("outp", "outn")],
+    "sca_regen": [("sa", "sb")],
+}
+BALANCE = 0.01
+
+
+def wiring(path):
+    """Extracted capacitance on each net, in F, summed over every capacitor line."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run make netlists")
+    result = {}
+    for line in path.read_text().splitlines():
+        if line[:1] not in ("C", "c"):
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"unparsed capacitor line in {path}: {line}")
+        value = float(words[3])
+        for net in words[1:3]:
+            result[net] = result.get(net, 0.0) + value
+    return result
+
+
+def unbalance(totals, first, second):
+    return abs(totals[first] - totals[second]) / max(totals[first], totals[second])
+
+
+@pytest.mark.parametrize("cell, first, second",
+                         [(cell, first, second) for cell, nets in MIRRORED.items() for first, second in nets])
+def test_mirrored_nets_carry_equal_wiring(cell, first, second):
+    totals = wiring(ROOT / "build" / "extracted" / f"{cell}.spice")
+    assert unbalance(totals, first, second) <= BALANCE, (totals[first], totals[second])
+
+
+@pytest.mark.xfail(strict=True, reason="the n strip of sca_regen is one row ABBA, whose near gate line is A's, "
+                   "on qb: qa 16.28 fF against qb 16.57 fF")
+def test_regen_outputs_carry_equal_wiring():
+    totals = wiring(ROOT / "build" / "extracted" / "sca_regen.spice")
+    assert unbalance(totals, "qa", "qb") <= BALANCE, (totals["qa"], totals["qb"])
+
+
+@pytest.mark.parametrize("first, second, balanced", [
+    ("1e-15", "1.0099e-15", True), ("1.0099e-15", "1e-15", True),
+    ("1e-15", "1.0102e-15", False), ("1.0102e-15", "1e-15", False),
+])
+def test_wiring_balance_near_the_bar(first, second, balanced, tmp_path):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(f".subckt pair a b s\nC0 a s {first}\nC1 b s {second}\n.ends\n")
+    assert (unbalance(wiring(netlist), "a", "b") <= BALANCE) == balanced
+
+
+@pytest.mark.parametrize("text", ["C0 a s\n", "C0 a s one\n", "C0 a s 1e-15 extra\n"])
+def test_garbled_capacitor_line_fails(text, tmp_path):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(text)
+    with pytest.raises(ValueError):
+        wiring(netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        wiring(tmp_path / "absent.spice")

@@ -1,11 +1,11 @@
-# sca_ccpair_n: a small common-centroid pair of nfets in one row, with
-# dummies and its own substrate tap.
+# sca_ccpair_n: a small common-centroid pair of nfets in the rows AB and BA,
+# with dummies and its own substrate tap.
 # Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_ccpair_n.tcl
 
 set type n
 set finger_width 1.0
 set finger_length 0.15
-set pattern {ABBA}
+set pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]

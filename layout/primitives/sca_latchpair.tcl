@@ -6,7 +6,7 @@
 set type n
 set finger_width 1.0
 set finger_length 0.15
-set pattern {ABBA}
+set pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]

@@ -5,7 +5,7 @@
 set type p
 set finger_width 1.0
 set finger_length 0.15
-set pattern {ABBA}
+set pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib pair.tcl]

@@ -183,18 +183,22 @@ of this change.
 |---|---|---|---|---|---|---|---|
 | `sca_ccpair` | pfet_01v8 | 2 um, 0.5 um | ABBA, BAAB | 8 | 4 | 11.67 by 9.75 um | 113.78 um2 |
 | `sca_ccpair_half` | pfet_01v8 | 2 um, 0.5 um | AB, BA | 4 | 4 | 8.55 by 9.75 um | 83.36 um2 |
-| `sca_ccpair_n` | nfet_01v8 | 1 um, 0.15 um | ABBA | 4 | 2 | 8.17 by 3.87 um | 31.62 um2 |
+| `sca_ccpair_n` | nfet_01v8 | 1 um, 0.15 um | AB, BA | 4 | 4 | 6.45 by 7.79 um | 50.25 um2 |
 
-The extracted wiring is from signoff run of this change.
+The extracted wiring is from make all of this change.
 
-| Cell | Junction of `da`, `db` | Junction of `s` | Wiring of `da`, `db` | Wiring of `ga` | Wiring of `gb` |
-|---|---|---|---|---|---|
-| `sca_ccpair` | 2.24 um2 each | 7.88 um2 | 11.34 fF each | 7.37 fF | 7.37 fF |
-| `sca_ccpair_half` | 1.12 um2 each | 5.64 um2 | 7.97 fF each | 4.59 fF | 4.59 fF |
-| `sca_ccpair_n` | 0.56 um2 each | 1.97 um2 | 4.04 fF each | 2.14 fF | 1.75 fF |
+| Cell | Junction of `da`, `db` | Junction of `s` | Wiring of `da`, `db` | Wiring of `ga`, `gb` |
+|---|---|---|---|---|
+| `sca_ccpair` | 2.24 um2 each | 7.88 um2 | 11.34 fF each | 7.37 fF each |
+| `sca_ccpair_half` | 1.12 um2 each | 5.64 um2 | 7.97 fF each | 4.59 fF each |
+| `sca_ccpair_n` | 0.56 um2 each | 2.82 um2 | 6.60 fF each | 3.08 fF each |
 
-Over two rows A and B see the same wiring. In the single row of
-`sca_ccpair_n`, A's gate line is the near one and carries more than B's.
+The pair tests hold each pair of mirrored nets within 1 % of each other. A
+single row is unbalanced, since the near device's gate line runs next to the
+strip and picks up more wiring than the far one's. Drawn in the one row ABBA
+by the change that added it, `sca_ccpair_n` measured 31.62 um2 and carried
+2.14 fF on `ga` against 1.75 fF on `gb` in that change's make all. It is
+signed off in the rows AB and BA at 59 % more area.
 
 Magic gives a dummy, whose drain and source are one node, a single
 terminal. The extracted netlist of every pair cell then carries the junction
@@ -217,21 +221,19 @@ The three cells have the same ports.
 `sca::pair_cell` from the type, W, L and pattern at the top of its
 generator. A's drain and B's gate are `outp`, B's drain and A's gate `outn`,
 and both sources are on `s`. It is signed off as nfet_01v8 of W 1 um and
-L 0.15 um in the row ABBA, 4 fingers a device, with a dummy at both ends of
-the strip and its own p-tap. `sca_latchpair_p` is the same pair of
-pfet_01v8, in its own n-well with its n-tap. Both cells measure 7.37 by
-3.825 um, 28.19 um2, in make gds of this change. They are narrower than
+L 0.15 um in the rows AB and BA, 4 fingers a device, with a dummy at both
+ends of each strip and its own p-tap. `sca_latchpair_p` is the same pair of
+pfet_01v8, in its own n-well with its n-tap. Both cells measure 5.65 by
+7.79 um, 44.01 um2, in make gds of this change. They are narrower than
 `sca_ccpair_n` because each cross-coupled net needs only one joining column.
-Each output carries 0.56 um2 of junction and `s` 1.97 um2.
+Each output carries 0.56 um2 of junction and `s` 2.82 um2. The extracted
+wiring, from make all of this change, is 9.02 fF on each output of
+`sca_latchpair` and 9.03 fF on each output of `sca_latchpair_p`.
 
-| Cell | Wiring of `outp` | Wiring of `outn` |
-|---|---|---|
-| `sca_latchpair` | 5.96 fF | 6.24 fF |
-| `sca_latchpair_p` | 5.98 fF | 6.25 fF |
-
-The wiring is from signoff run of this change. As in `sca_ccpair_n`, the
-single row puts A's gate line nearest the strip, and its net, here `outn`,
-carries more than `outp`.
+In the one row ABBA of the change that added them, the cells measured
+28.19 um2, with 5.96 fF on `outp` and 6.24 fF on `outn` in the nfet pair.
+Two rows cost about half as much wiring again but leave no difference
+between the outputs, which would otherwise become offset of the latch.
 
 | Port | Function |
 |---|---|
@@ -270,7 +272,9 @@ wiring from signoff run of this change.
 | wiring on `sa`, `sb` | 7.29 fF, 7.25 fF |
 
 The extracted netlist carries the junction of all of `sa` and of all of
-`sb` a second time on the first dummy of each.
+`sb` a second time on the first dummy of each. The n strip is still the one
+row ABBA, and `qb`, on A's near gate line, carries 1.8 % more wiring than
+`qa`. The pair tests list this as an expected failure.
 
 | Port | Function |
 |---|---|
