@@ -35,3 +35,28 @@ def devices(netlist, cell):
             ends = tuple(sorted([(size["ad"], size["pd"]), (size["as"], size["ps"])]))
             found[model, size["w"], size["l"], ends] += 1
     return found
+
+
+def transistors(path, models):
+    """Transistors of a flat netlist as (drain, gate, source, body, model, values)."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+"):
+            raise AssertionError(f"continuation line in {path}: {line}")
+        words = line.split()
+        if len(words) < 6 or words[5] not in models:
+            continue
+        values = {key: float(value) for key, value in (word.split("=", 1) for word in words[6:])}
+        found.append((*words[1:6], values))
+    return found
+
+
+def junctions(found):
+    """Junction area and perimeter on each net."""
+    result = {}
+    for drain, _gate, source, _body, _model, values in found:
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            total = result.setdefault(net, [0.0, 0.0])
+            total[0] += values[area]
+            total[1] += values[perimeter]
+    return result

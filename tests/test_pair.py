@@ -5,6 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
+from netlists import junctions, transistors
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "pair_pattern.tcl"
@@ -32,37 +33,12 @@ CELLS = {
 }
 
 
-def devices(path):
-    """Transistors of a flat netlist as (drain, gate, source, body, model, values)."""
-    found = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+"):
-            raise AssertionError(f"continuation line in {path}: {line}")
-        words = line.split()
-        if len(words) < 6 or words[5] not in (NFET, PFET):
-            continue
-        values = {key: float(value) for key, value in (word.split("=", 1) for word in words[6:])}
-        found.append((*words[1:6], values))
-    return found
-
-
 def kinds(found):
     return Counter((model, tuple(sorted((drain, source))), gate) for drain, gate, source, _body, model, _values in found)
 
 
-def totals(found):
-    """Junction area and perimeter on each net."""
-    result = {}
-    for drain, _gate, source, _body, _model, values in found:
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            total = result.setdefault(net, [0.0, 0.0])
-            total[0] += values[area]
-            total[1] += values[perimeter]
-    return result
-
-
 def schematic(cell):
-    return devices(ROOT / "cells" / f"{cell}.spice")
+    return transistors(ROOT / "cells" / f"{cell}.spice", (NFET, PFET))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -81,7 +57,7 @@ def test_schematic_carries_drawn_junctions(cell):
     report = ROOT / "build" / "gds" / f"{cell}.junctions"
     assert report.is_file(), f"{report} is missing: run make"
     drawn = {net: (float(area), float(perimeter)) for net, area, perimeter in DRAWN.findall(report.read_text())}
-    wanted = totals(schematic(cell))
+    wanted = junctions(schematic(cell))
     assert set(drawn) == set(wanted)
     for net in drawn:
         assert wanted[net] == pytest.approx(drawn[net], abs=1e-6), net
@@ -98,7 +74,7 @@ def test_regen_sources_carry_equal_junctions():
 def extracted(cell):
     path = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert path.is_file(), f"{path} is missing: run make netlists"
-    return devices(path)
+    return transistors(path, (NFET, PFET))
 
 
 def dummy_nets(found):
@@ -114,7 +90,7 @@ def test_extraction_keeps_every_finger(cell):
         assert (values["w"], values["l"]) == sizes[model]
 
     # nets without a dummy carry what was drawn
-    extracted_totals, wanted = totals(found), totals(schematic(cell))
+    extracted_totals, wanted = junctions(found), junctions(schematic(cell))
     for net in set(wanted) - dummy_nets(found):
         assert extracted_totals[net] == pytest.approx(wanted[net], abs=1e-6), net
 
@@ -125,7 +101,7 @@ def test_extraction_keeps_every_finger(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_extraction_carries_drawn_junctions_on_dummy_nets(cell):
     found = extracted(cell)
-    extracted_totals, wanted = totals(found), totals(schematic(cell))
+    extracted_totals, wanted = junctions(found), junctions(schematic(cell))
     for net in dummy_nets(found):
         assert extracted_totals[net] == pytest.approx(wanted[net], abs=1e-6), net
 
