@@ -1,29 +1,9 @@
 # Dummy gate check for layout/check/dummies, which passes its arguments, a
-# work folder and the result file's path in DUMMIES_* variables. Magic's
-# stdout is unreliable in batch, so the one result line goes to that file.
+# work folder and the result file's path in DUMMIES_* variables.
+
+source [file join [file dirname [info script]] common.tcl]
 
 set dummies_grid_nm 5
-
-proc dummies_result {line} {
-    set file [open $::env(DUMMIES_RESULT) w]
-    puts $file $line
-    close $file
-}
-
-# Rectangles of one CIF layer over the whole loaded cell, in internal units
-proc dummies_layer {layer bounds} {
-    box values {*}$bounds
-    feedback clear
-    cif see $layer
-    set rectangles {}
-    set count [feedback count]
-    for {set i 1} {$i <= $count} {incr i} {
-        feedback find $i
-        lappend rectangles [box values]
-    }
-    feedback clear
-    return $rectangles
-}
 
 proc dummies_root {name i} {
     upvar $name parent
@@ -252,31 +232,16 @@ proc dummies_order {axis a b} {
 proc dummies_check {} {
     set layout $::env(DUMMIES_LAYOUT)
     set cell $::env(DUMMIES_CELL)
-    if {![file readable $layout]} {
-        return "dummies: FAIL cannot read $layout"
-    }
 
     # layout and cell
-    gds read $layout
-    if {$cell ni [cellname list allcells]} {
-        return "dummies: FAIL no cell $cell in $layout"
-    }
-    load $cell
-    select top cell
-    set bounds [select bbox]
-    if {[llength [instance list children]] == 0 && $bounds eq {0 0 1 1}} {
-        return "dummies: FAIL cell $cell in $layout is empty"
+    set failure [check_open dummies $layout $cell]
+    if {$failure ne ""} {
+        return $failure
     }
 
     # Flattened cell without labels, so that two regions carrying labels of
     # one name are two nets, as they are on the wafer
-    set flat dummies_check_flat
-    while {$flat in [cellname list allcells]} {append flat _}
-    flatten $flat
-    load $flat
-    select top cell
-    set bounds [select bbox]
-    select clear
+    lassign [check_flatten dummies_check_flat] flat bounds
     box values {*}$bounds
     erase labels
 
@@ -293,8 +258,8 @@ proc dummies_check {} {
     # diffusion strips and gates
     cif ostyle gdsii
     set ::dummies_nm [expr {[cif scale out] * 1000.0}]
-    set diffusion [dummies_layer DIFF $bounds]
-    set poly [dummies_layer POLY $bounds]
+    set diffusion [check_layer DIFF $bounds]
+    set poly [check_layer POLY $bounds]
     set strips {}
     set strip_of {}
     foreach group [dummies_groups $diffusion] {
@@ -388,5 +353,5 @@ drc off
 if {[catch {dummies_check} line]} {
     set line "dummies: FAIL check stopped: [lindex [split $line \n] 0]"
 }
-dummies_result $line
+check_result $::env(DUMMIES_RESULT) $line
 quit -noprompt

@@ -1,27 +1,7 @@
 # Guard ring check for layout/check/ring, which passes its arguments and the
-# result file's path in RING_* variables. Magic's stdout is unreliable in
-# batch, so the one result line goes to that file.
+# result file's path in RING_* variables.
 
-proc ring_result {line} {
-    set file [open $::env(RING_RESULT) w]
-    puts $file $line
-    close $file
-}
-
-# Rectangles of one CIF layer over the whole loaded cell, in internal units
-proc ring_layer {layer bounds} {
-    box values {*}$bounds
-    feedback clear
-    cif see $layer
-    set rectangles {}
-    set count [feedback count]
-    for {set i 1} {$i <= $count} {incr i} {
-        feedback find $i
-        lappend rectangles [box values]
-    }
-    feedback clear
-    return $rectangles
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Index of every coordinate in a sorted list
 proc ring_index {coordinates name} {
@@ -103,24 +83,15 @@ proc ring_check {} {
     if {$type ni {p n}} {
         return "ring: FAIL tap type must be p or n, not '$type'"
     }
-    if {![file readable $layout]} {
-        return "ring: FAIL cannot read $layout"
-    }
 
     # layout and cell
-    gds read $layout
-    if {$cell ni [cellname list allcells]} {
-        return "ring: FAIL no cell $cell in $layout"
-    }
-    load $cell
-    select top cell
-    set bounds [select bbox]
-    set children [instance list children]
-    if {[llength $children] == 0 && $bounds eq {0 0 1 1}} {
-        return "ring: FAIL cell $cell in $layout is empty"
+    set failure [check_open ring $layout $cell]
+    if {$failure ne ""} {
+        return $failure
     }
 
     # box instance
+    set children [instance list children]
     if {$name ni $children} {
         return "ring: FAIL no instance $name in $cell"
     }
@@ -130,16 +101,10 @@ proc ring_check {} {
     select clear
 
     # tap and well shapes of the flattened cell
-    set flat ring_check_flat
-    while {$flat in [cellname list allcells]} {append flat _}
-    flatten $flat
-    load $flat
+    lassign [check_flatten ring_check_flat] flat bounds
     cif ostyle gdsii
-    select top cell
-    set bounds [select bbox]
-    select clear
-    set taps [ring_layer TAP $bounds]
-    set wells [ring_layer NWELL $bounds]
+    set taps [check_layer TAP $bounds]
+    set wells [check_layer NWELL $bounds]
 
     # compressed grid with a free frame around the layout
     lassign $bounds lx0 ly0 lx1 ly1
@@ -172,5 +137,5 @@ drc off
 if {[catch {ring_check} line]} {
     set line "ring: FAIL check stopped: [lindex [split $line \n] 0]"
 }
-ring_result $line
+check_result $::env(RING_RESULT) $line
 quit -noprompt
