@@ -5,6 +5,7 @@
 set type n
 set finger_width 1.0
 set finger_length 0.15
+# rows of A and B units of two fingers, so fingers a side are twice the A's
 set pattern {AB BA}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
