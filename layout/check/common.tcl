@@ -1,10 +1,16 @@
-# Procedures that the layout checks share. Magic's stdout is unreliable in
-# batch, so each check writes its one result line to a file.
+# Procedures that the layout checks share
 
-proc check_result {path line} {
+# Run a check and write its one result line to a file, since Magic's stdout
+# is unreliable in batch. A check that stops with an error fails.
+proc check_main {name check path} {
+    drc off
+    if {[catch {$check} line]} {
+        set line "$name: FAIL check stopped: [lindex [split $line \n] 0]"
+    }
     set file [open $path w]
     puts $file $line
     close $file
+    quit -noprompt
 }
 
 # Read a layout and load one cell of it. Returns a failure line, or nothing

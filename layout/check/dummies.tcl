@@ -349,9 +349,4 @@ proc dummies_check {} {
     return "dummies: [llength $judged] strips of $cell end in dummies"
 }
 
-drc off
-if {[catch {dummies_check} line]} {
-    set line "dummies: FAIL check stopped: [lindex [split $line \n] 0]"
-}
-check_result $::env(DUMMIES_RESULT) $line
-quit -noprompt
+check_main dummies dummies_check $::env(DUMMIES_RESULT)

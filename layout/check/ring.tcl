@@ -133,9 +133,4 @@ proc ring_check {} {
     return "ring: FAIL no closed $type-tap ring around $name"
 }
 
-drc off
-if {[catch {ring_check} line]} {
-    set line "ring: FAIL check stopped: [lindex [split $line \n] 0]"
-}
-check_result $::env(RING_RESULT) $line
-quit -noprompt
+check_main ring ring_check $::env(RING_RESULT)
