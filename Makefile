@@ -7,7 +7,7 @@ CELLS := sca_unit sca_footer sca_load sca_ccpair sca_ccpair_half sca_ccpair_n sc
 WIRES := sca_ring sca_taprow
 
 # arrays of the cells above, built from their GDS
-BLOCKS := sca_unit_grid
+BLOCKS := sca_unit_grid sca_twin_array
 
 # the load that the array study recommends
 LOAD_FINGERS := 64
@@ -33,6 +33,7 @@ build/gds/%.gds: layout/blocks/%.tcl $(wildcard layout/lib/*.tcl)
 	$(magic_gds)
 
 build/gds/sca_unit_grid.gds: build/gds/sca_unit.gds
+build/gds/sca_twin_array.gds: build/gds/sca_unit.gds build/gds/sca_footer.gds build/gds/sca_load.gds
 
 netlists: gds
 	signoff extract $(CONFIG) $(CELLS) $(BLOCKS)

@@ -5,7 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
-from netlists import junctions, transistors
+from netlists import junctions, transistors, unbalance, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "pair_pattern.tcl"
@@ -147,27 +147,6 @@ MIRRORED = {
     "sca_regen": [("sa", "sb")],
 }
 BALANCE = 0.01
-
-
-def wiring(path):
-    """Extracted capacitance on each net, in F, summed over every capacitor line."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run make netlists")
-    result = {}
-    for line in path.read_text().splitlines():
-        if line[:1] not in ("C", "c"):
-            continue
-        words = line.split()
-        if len(words) != 4:
-            raise ValueError(f"unparsed capacitor line in {path}: {line}")
-        value = float(words[3])
-        for net in words[1:3]:
-            result[net] = result.get(net, 0.0) + value
-    return result
-
-
-def unbalance(totals, first, second):
-    return abs(totals[first] - totals[second]) / max(totals[first], totals[second])
 
 
 @pytest.mark.parametrize("cell, first, second",

@@ -13,24 +13,6 @@ set unit sca_unit
 set own_ports {top bot g c}
 set shared_port vss
 
-# Rectangle of the unit cell, in um, where it lands in an instance whose
-# oriented abutment box has its lower left corner at (x, y)
-proc placed_rect {rect abutment x y orientation} {
-    lassign $rect x0 y0 x1 y1
-    lassign $abutment ax0 ay0 ax1 ay1
-    if {$orientation in {h 180}} {
-        set xs [list [expr {$x + $ax1 - $x1}] [expr {$x + $ax1 - $x0}]]
-    } else {
-        set xs [list [expr {$x + $x0 - $ax0}] [expr {$x + $x1 - $ax0}]]
-    }
-    if {$orientation in {v 180}} {
-        set ys [list [expr {$y + $ay1 - $y1}] [expr {$y + $ay1 - $y0}]]
-    } else {
-        set ys [list [expr {$y + $y0 - $ay0}] [expr {$y + $y1 - $ay0}]]
-    }
-    return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
-}
-
 drc off
 set layout [file join $root build gds $unit.gds]
 if {![file readable $layout]} {
@@ -41,23 +23,8 @@ if {$unit ni [cellname list allcells]} {
     error "$layout holds no cell $unit"
 }
 
-# Port labels of the unit cell in its own um. findlabel leaves the box where
-# it was when a name is missing, so the names are checked on the port list.
-# Both commands need the box in the window first.
-load $unit
-box 0 0 0 0
-set names {}
-for {set index [port first]} {$index >= 0} {set index [port $index next]} {
-    lappend names [port $index name]
-}
-set port_rects [dict create]
-foreach name [list {*}$own_ports $shared_port] {
-    if {$name ni $names} {
-        error "$unit has no port $name, only [join $names {, }]"
-    }
-    findlabel $name
-    dict set port_rects $name [sca::microns [box values]]
-}
+# Port labels of the unit cell in its own um
+set port_rects [sca::port_rects $unit [list {*}$own_ports $shared_port]]
 set abutment [sca::abutment_box $unit]
 
 # Array
@@ -72,12 +39,12 @@ for {set row 0} {$row < $rows} {incr row} {
         lassign [dict get $placed ${unit}_row${row}_column${column}] x y orientation
         foreach name $own_ports {
             sca::port ${name}_${row}_${column} \
-                {*}[placed_rect [dict get $port_rects $name] $abutment $x $y $orientation]
+                {*}[sca::placed_rect [dict get $port_rects $name] $abutment $x $y $orientation]
         }
     }
 }
 lassign [dict get $placed ${unit}_row0_column0] x y orientation
-sca::port $shared_port {*}[placed_rect [dict get $port_rects $shared_port] $abutment $x $y $orientation]
+sca::port $shared_port {*}[sca::placed_rect [dict get $port_rects $shared_port] $abutment $x $y $orientation]
 
 # Write the layout
 set out [file join $root build gds]

@@ -67,6 +67,26 @@ proc sca::via_li_m1 {x y {vertical 1}} {
     return [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
+# Contact stack from metal1 to metal2, centred at (x, y). Both metals reach
+# via1_end beyond the via along y, or along x when vertical is 0.
+proc sca::via_m1_m2 {x y {vertical 1}} {
+    variable rule
+    set half [expr {$rule(via1_size) / 2.0}]
+    set end [expr {$half + $rule(via1_end)}]
+    if {$vertical} {
+        set dx $half
+        set dy $end
+    } else {
+        set dx $end
+        set dy $half
+    }
+    set pad [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
+    sca::rect metal1 {*}$pad
+    sca::rect metal2 {*}$pad
+    sca::rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    return $pad
+}
+
 # Poly contact centred at (x, y) with its poly and local-interconnect pads.
 # The pads are longer along y, where the rules ask for the larger enclosure.
 proc sca::poly_contact {x y} {

@@ -10,9 +10,9 @@ of MOSFET Subthreshold Operation", section 4.
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
-common-centroid pairs, latch pairs and regenerative stage, the guard ring
-and dummy gate checks, the pfet matching run and the hand model that sizes
-the arrays are built so far.
+common-centroid pairs, latch pairs and regenerative stage, the twin arrays,
+the guard ring and dummy gate checks, the pfet matching run and the hand
+model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -282,6 +282,51 @@ row ABBA, and `qb`, on A's near gate line, carries 1.8 % more wiring than
 | `sa`, `sb` | sources of the p devices, fed by the input pair's drains |
 | `vdd` | n-well and its tap, gates of the p dummies and isolation pfets |
 | `vss` | n sources, substrate tap, gates of the n dummies |
+
+## Twin arrays
+
+`sca_twin_array` is the first block of the tile, the two current arrays that
+the comparator compares. Each array is a 4x4 of `sca_unit` from the tiler.
+Column i is four cells in series from the array's output down to one
+`sca_footer`, and bit 4 i + j drives the cell in column i, row j of both
+arrays, with row 0 at the output. Each array has its own `sca_load` of 64
+fingers between `vdd` and its output, the count that the array study
+recommends. Every stochastic gate and both loads' gates are on the rail `vg`,
+which the specified operation ties to `vss`.
+
+The generator draws one array in the cell `sca_twin_half` and places it
+twice, the second time mirrored about the vertical axis between `outa` and
+`outb`, so array B is the mirror image of array A and both outputs reach the
+axis on the same layers with the same length. In each array the footers sit
+under their columns, mirrored so that `col` faces the cells, and metal1
+links join each cell's `bot` to the next cell's `top`. Four metal2 tracks in
+each column carry its bits past the footer's inputs up to the cells, one
+metal2 track per column carries `vg`, and metal1 rails above the cells carry
+the output and `vg` to the load and to the axis. A tap row under the footers
+and one above the cells carry `vss` in metal1, and the lower one feeds the
+footers' taps, whose NAND and stack sources are on `vss`. Each array sits in
+its own closed p-tap guard ring, joined to both tap rows where they cross the
+axis. The challenge bus runs under both rings, one metal1 line per bit from
+its track in array A to the mirrored track in array B.
+
+| Port | Function |
+|---|---|
+| `outa`, `outb` | array outputs, at the axis |
+| `vg` | gate rail of the stochastic devices and loads |
+| `c[0]` to `c[15]` | challenge bits, bit 4 i + j to column i, row j |
+| `vdd` | loads' drains and the footers' NAND supply |
+| `vss` | tap rows, guard rings and substrate |
+
+The block measures 940.81 um2 in signoff run of this change. The extracted
+netlist keeps all 64 load fingers of each array as separate W 0.42 um
+devices, and each output carries the load's junction and the top regions of
+its four first cells, 4.23 um2, as the schematic does. Extraction gives
+11.30 fF of wiring on each output, with no difference between them at the
+printed digits (make all of this change). A bit line passes under both
+arrays, so the outputs' wiring to each bit is the same. The tests hold the
+two outputs' wiring within 0.1 % of each other, since each 1 % becomes 6 to
+9 mV of offset through the input pair's kick. The guard ring check confirms
+both rings.
 
 ## Guard ring check
 
