@@ -203,22 +203,22 @@ for {set column 0} {$column < $columns} {incr column} {
 
 # Load above the gate rail: its gate dropped onto the rail, its output by a
 # metal2 riser onto the bus
-lassign $load_box lx0 ly0 lx1 ly1
 set load_y [expr {$vg_high + $space}]
 sca::place sca_load sca_load 0 $load_y 0
+set load_pads [dict create]
 foreach name {vdd out g} {
-    set $name [sca::placed_rect [dict get $load_ports $name] $load_box 0 $load_y 0]
+    dict set load_pads $name [sca::placed_rect [dict get $load_ports $name] $load_box 0 $load_y 0]
 }
-lassign $g gx0 gy0 gx1 gy1
+lassign [dict get $load_pads g] gx0 gy0 gx1 gy1
 sca::rect metal1 $gx0 $vg_low $gx1 $gy0
-lassign [centre $out] x y
+lassign [centre [dict get $load_pads out]] x y
 sca::via_m1_m2 $x $y
 sca::rect metal2 [expr {$x - $via_half}] $out_y [expr {$x + $via_half}] $y
 sca::via_m1_m2 $x $out_y 0
 
 # vdd spine in metal2 left of the units, from the rail to the load
 set spine_x [expr {-$sca::rule(diff_space) - $via_end}]
-lassign [centre $vdd] x y
+lassign [centre [dict get $load_pads vdd]] x y
 sca::via_m1_m2 $x $y
 set vdd_y [expr {($vdd_low + $vdd_high) / 2.0}]
 sca::via_m1_m2 $spine_x $vdd_y 0
