@@ -19,14 +19,7 @@ set half_cell sca_twin_half
 # Primitives, and the load's finger count from its generator's report
 drc off
 foreach primitive {sca_unit sca_footer sca_load} {
-    set layout [file join $root build gds $primitive.gds]
-    if {![file readable $layout]} {
-        error "no layout $layout: build $primitive first"
-    }
-    gds read $layout
-    if {$primitive ni [cellname list allcells]} {
-        error "$layout holds no cell $primitive"
-    }
+    sca::read_built $root $primitive
 }
 set report [file join $root build gds sca_load.junctions]
 if {![file readable $report]} {

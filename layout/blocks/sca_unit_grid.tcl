@@ -14,14 +14,7 @@ set own_ports {top bot g c}
 set shared_port vss
 
 drc off
-set layout [file join $root build gds $unit.gds]
-if {![file readable $layout]} {
-    error "no layout $layout: build $unit first"
-}
-gds read $layout
-if {$unit ni [cellname list allcells]} {
-    error "$layout holds no cell $unit"
-}
+sca::read_built $root $unit
 
 # Port labels of the unit cell in its own um
 set port_rects [sca::port_rects $unit [list {*}$own_ports $shared_port]]

@@ -4,6 +4,18 @@
 
 source [file join [file dirname [info script]] device.tcl]
 
+# Read a built cell from its GDS in the build folder under root
+proc sca::read_built {root cell} {
+    set layout [file join $root build gds $cell.gds]
+    if {![file readable $layout]} {
+        error "no layout $layout: build $cell first"
+    }
+    sca::magic gds read $layout
+    if {$cell ni [sca::magic cellname list allcells]} {
+        error "$layout holds no cell $cell"
+    }
+}
+
 # Abutment box of a loaded cell in its own coordinates, in um
 proc sca::abutment_box {cell} {
     if {$cell ni [sca::magic cellname list allcells]} {
