@@ -328,6 +328,36 @@ two outputs' wiring within 0.1 % of each other, since each 1 % becomes 6 to
 9 mV of offset through the input pair's kick. The guard ring check confirms
 both rings.
 
+The `array` bench (`benches/array/run`, the deck `benches/array.sp`) solves
+both outputs of the extracted block at the first 16 committed challenges, the
+all-ones challenge and a challenge with one zero per column, with `vg` at 0
+and at 0.3 V, through `benches/solve`. Rows of our own hold every output
+inside the comparator's planned input range of 0 to 0.5 V over 16 mismatch
+samples at tt, ss_hot and ff_hot, where the operating point holds in both
+gate modes. In the run without mismatch the schematic is solved at the first
+committed challenge as a second simulation and must agree within 5 mV. The
+figures below are from signoff run of this change, over the 16 samples, and
+the median |dV| is the median over the instances of each instance's median
+over the committed challenges.
+
+| Corner | `vg` | Outputs (mV) | Median \|dV\| (mV) | Schematic (mV) |
+|---|---|---|---|---|
+| tt | 0 | 73.7 to 182.1 | 11.0 | 0.018 |
+| ss_hot | 0 | 4.3 to 39.3 | 3.9 | 0.000 |
+| ff_hot | 0 | 108.7 to 199.0 | 9.0 | 0.000 |
+| tt | 0.3 V | 70.3 to 397.3 | 30.2 | 0.000 |
+| ss_hot | 0.3 V | 70.3 to 227.0 | 21.5 | 0.000 |
+| ff_hot | 0.3 V | 116.1 to 397.2 | 29.1 | 0.000 |
+
+The median |dV| falls short of the budget of 25 mV, five times the
+comparator's 5 mV design offset, in 43 of the 48 samples with grounded gates
+and in 19 of 48 with `vg` at 0.3 V, as the array study predicted, and stretch
+rows print it. At ss_cold no method holds in either gate mode, and at
+lowv the footers' NANDs keep the rival's transient from settling on the block
+(operating points report), so both corners are listed misses of the bench.
+The deck raises ngspice's Newton iteration limit to 400, since with the
+default of 100 the extracted block fell back at two challenges at tt.
+
 ## Guard ring check
 
 `layout/check/ring LAYOUT.gds CELL BOX TYPE` confirms that the instance

@@ -220,3 +220,24 @@ with six.
 The tests keep these cases as listed misses in `tests/test_convergence.py`
 (strict expected failures), together with the cases that hold at tt, ff_cold
 and lowv.
+
+## The drawn twin arrays at lowv
+
+The study's netlist drives each footer's stack from a source. The drawn
+block `sca_twin_array` has the footer's NAND inside it, and at lowv its inner
+nodes slow the transient method so much that it gives no figure on the block.
+One point, challenge 0 with seed 1 and the rival's `vg` of 0.3 V, took the
+following in runs of `benches/array/run` at lowv by hand.
+
+| Netlist | Time for the point | Still to come at 10,000 s |
+|---|---|---|
+| the study's netlist (`twin.tcl 64 6`) | 17 s | 0.011 mV, settled |
+| the block's schematic | 148 s | 0.16 mV, outputs moving by about 0.2 mV between samples |
+| the block's schematic with each NAND replaced by sources, for diagnosis only | 18 s | 0.031 mV, settled |
+| the extracted block | stopped after 15 minutes, at 4,250 of the 10,000 s | not reached |
+
+Leak resistors on the NAND's inner nodes did not help. The diagnosis runs,
+with sources or resistors in place of the NAND, kept no script. The array bench
+therefore measures the block at tt, ss_hot and ff_hot, where the operating
+point holds in both gate modes, and lowv is a listed miss of the block in
+both modes, as ss_cold is.
