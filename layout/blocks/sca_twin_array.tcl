@@ -259,7 +259,6 @@ foreach y $tap_lines {
 
 # Challenge bus under the rings, clear of each ring's pad, one metal1 line
 # per bit from its track in array A to its mirror in array B
-set ring_bottom [lindex [dict get $ring_a outer] 1]
 set pad_bottom [lindex [dict get $ring_a pad] 1]
 set bus_top [expr {$pad_bottom - $space}]
 set bus_pitch [expr {$bar + $space}]
