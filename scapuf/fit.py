@@ -18,7 +18,7 @@ PARAMETERS = Path(__file__).resolve().parent / "parameters.txt"
 CORNERS = {"tt": 27.0, "ss_cold": -40.0, "ss_hot": 85.0, "ff_cold": -40.0, "ff_hot": 85.0, "ss_reference": 27.0,
            "ff_reference": 27.0}
 SWEEPS = ["gate_0.02", "gate_0.05", "gate_0.1", "gate_0.3", "gate_0.9", "gate_1.8",
-          "drain", "body_0.05", "body_0.3", "body_1.8", "junction"]
+          "gate_0.05_body_-0.2", "gate_1.8_body_-0.2", "gate_0.05_body_-0.4", "gate_1.8_body_-0.4", "drain", "body_0.05", "body_0.3", "body_1.8", "junction"]
 
 # the drawn regions of benches/fit/devices.spice
 LONE = (0.1197, 1.41)

@@ -17,9 +17,10 @@ vjb2 jb2 0 0
 vjs3 js3 0 0
 vjb3 jb3 0 0
 
-.option gmin=1e-30 abstol=1e-32 reltol=1e-6
-
 .control
+* set here, since the tolerance file's control block runs first and sets
+* the array's gmin below 0 C and above 50 C
+option gmin=1e-30 abstol=1e-32 reltol=1e-6
 set wr_singlescale
 set wr_vecnames
 set nolegend
@@ -30,6 +31,18 @@ foreach drain 0.02 0.05 0.1 0.3 0.9 1.8
   dc vg -0.3 0.35 0.025
   wrdata gate_$drain v(g) v(d) v(b) i(vs) i(vb) i(vss) i(vsb)
 end
+
+* gate sweeps with the bulk below the grounded source, which the body
+* sweeps at zero gate alone leave the slope's body term free to take
+foreach bulk -0.2 -0.4
+  alter vb dc = $bulk
+  foreach drain 0.05 1.8
+    alter vd dc = $drain
+    dc vg -0.3 0.35 0.025
+    wrdata gate_{$drain}_body_{$bulk} v(g) v(d) v(b) i(vs) i(vb) i(vss) i(vsb)
+  end
+end
+alter vb dc = 0
 
 * drain sweep at zero gate
 alter vg dc = 0

@@ -15,7 +15,8 @@ load.
 `benches/array_study/study` (`make array-study`) writes the schematic twin
 arrays for each N with `twin.tcl`, six-segment switches and footers and the
 drawn junctions of our layout, and runs `python3 -m scapuf.study`. The
-figures below come from that run. It draws 100 instances with fixed seeds and
+figures below come from its run on the refitted model of the device fit
+report, whose fit takes gate sweeps with the bulk below the source. It draws 100 instances with fixed seeds and
 solves each at the 64 committed challenges and at the all-ones challenge and
 a challenge with one zero per column, which set the ends of the output range.
 An instance keeps its array devices and its first load fingers at every N,
@@ -48,28 +49,28 @@ decision.
 
 | Load | Corner | Common mode (mV) | Median \|dV\| (mV) | Spread (mV) | Fixed (mV) | Fixed / spread | Flips mean (worst) (%) |
 |---|---|---|---|---|---|---|---|
-| 16 | tt | 109 | 15.8 | 13.1 | 21.3 | 1.62 | |
-| 64 | tt | 143 | 10.9 | 11.5 | 13.8 | 1.20 | |
-| 256 | tt | 164 | 6.4 | 7.5 | 7.8 | 1.04 | |
-| 2048 | tt | 175 | 2.0 | 2.1 | 2.4 | 1.15 | |
-| 16 | ss_cold | 71 | 15.9 | 8.1 | 23.1 | 2.86 | 5.8 (39.1) |
-| 64 | ss_cold | 95 | 11.7 | 7.0 | 17.2 | 2.44 | 8.2 (65.6) |
-| 256 | ss_cold | 110 | 8.2 | 4.6 | 11.0 | 2.42 | 8.1 (78.1) |
-| 2048 | ss_cold | 117 | 3.1 | 1.4 | 4.6 | 3.25 | 7.4 (96.9) |
-| 16 | ss_hot | 7 | 3.0 | 1.7 | 5.1 | 2.92 | 0.5 (20.3) |
-| 64 | ss_hot | 15 | 2.7 | 0.8 | 5.1 | 6.87 | 4.7 (100) |
-| 2048 | ss_hot | 26 | 0.9 | 0.01 | 1.1 | 116 | 5.8 (100) |
-| 16 | ff_hot | 123 | 14.4 | 10.3 | 19.4 | 1.89 | 18.0 (57.8) |
-| 64 | ff_hot | 163 | 8.8 | 8.6 | 11.4 | 1.33 | 16.5 (54.7) |
-| 2048 | ff_hot | 201 | 1.4 | 1.2 | 1.7 | 1.50 | 23.4 (64.1) |
+| 16 | tt | 109 | 15.8 | 13.0 | 21.3 | 1.64 | |
+| 64 | tt | 142 | 10.9 | 11.4 | 13.9 | 1.22 | |
+| 256 | tt | 163 | 6.4 | 7.4 | 7.9 | 1.06 | |
+| 2048 | tt | 174 | 2.1 | 2.1 | 2.5 | 1.20 | |
+| 16 | ss_cold | 70 | 16.2 | 8.0 | 23.4 | 2.94 | 5.8 (39.1) |
+| 64 | ss_cold | 95 | 12.1 | 6.9 | 17.8 | 2.56 | 8.0 (62.5) |
+| 256 | ss_cold | 110 | 8.6 | 4.5 | 11.6 | 2.59 | 7.8 (84.4) |
+| 2048 | ss_cold | 117 | 3.4 | 1.4 | 5.0 | 3.64 | 8.0 (98.4) |
+| 16 | ss_hot | 7 | 2.9 | 1.7 | 5.0 | 2.92 | 0.5 (20.3) |
+| 64 | ss_hot | 15 | 2.7 | 0.7 | 5.1 | 6.88 | 4.8 (100) |
+| 2048 | ss_hot | 26 | 0.9 | 0.01 | 1.1 | 117 | 5.9 (100) |
+| 16 | ff_hot | 121 | 14.4 | 10.0 | 19.5 | 1.94 | 17.6 (57.8) |
+| 64 | ff_hot | 160 | 8.7 | 8.3 | 11.5 | 1.38 | 16.1 (56.2) |
+| 2048 | ff_hot | 197 | 1.4 | 1.1 | 1.8 | 1.61 | 23.1 (67.2) |
 
 Against the budgets:
 
 - The median |dV| budget is 25 mV, five times the comparator's 5 mV design
   offset. The best load reaches 16 mV at tt and ss_cold, 14 mV at ff_hot and
-  3 mV at ss_hot. Only ff_cold passes, at 24 to 28 mV for every load.
+  3 mV at ss_hot. Only ff_cold comes close, at 23 to 28 mV for every load.
 - The fixed offset budget is 0.3 times the challenge spread. The ratio is 1.0
-  or more at tt for every load and 2.2 or more at ss_cold. A larger load
+  or more at tt for every load and 2.4 or more at ss_cold. A larger load
   removes its own mismatch, but the arrays' own mean dV over the challenges
   stays, and it is as large as the spread. The architecture's estimate of
   hundreds to 1,400 fingers counted only the load.
@@ -77,11 +78,11 @@ Against the budgets:
   the challenge spread. This study has not yet traced why.
 - At ss_hot the junctions carry most of the current, the outputs sit at 7 to
   26 mV and the challenge spread is below 2 mV for every load.
-- Flips against the own reference average 5 to 13 % at ss_cold and 17 to 25
+- Flips against the own reference average 6 to 13 % at ss_cold and 16 to 24
   % at ff_hot for every load, against the 8 % limit of the intra-class row
   before any comparator offset. At ff_hot this agrees with the exploration's
   18.8 % in the architecture's Gate rail section. At ss_hot the model gives
-  0.5 to 6.4 %, where the exploration gave 15 % on five instances.
+  0.5 to 7.2 %, where the exploration gave 15 % on five instances.
 - The outputs stay between 0.7 and 340 mV at every load and corner, inside
   the comparator's planned input range of 0 to 0.5 V.
 
@@ -89,7 +90,7 @@ Against the budgets:
 
 We recommend 64 fingers. No load meets the budgets, so the choice weighs
 what the load can still change. From 16 to 64 fingers the fixed-offset ratio
-at tt falls from 1.62 to 1.20, close to the floor of about 1.04 that the
+at tt falls from 1.64 to 1.22, close to the floor of about 1.06 that the
 arrays themselves set, while the median |dV| keeps 70 % of its best value.
 Beyond 64 fingers the ratio hardly improves and the median |dV| keeps
 falling. The cost per operating point grows with the load as well (design
@@ -109,25 +110,25 @@ switches and footers, and writes the rival's table in this folder.
 
 | Load | Corner | Common mode (mV) | Median \|dV\| (mV) | Spread (mV) | Fixed / spread | Flips mean (worst) (%) |
 |---|---|---|---|---|---|---|
-| 16 | tt | 141 | 27.3 | 33.2 | 0.75 | |
-| 64 | tt | 182 | 27.1 | 34.2 | 0.65 | |
-| 2048 | tt | 280 | 25.4 | 35.0 | 0.50 | |
-| 16 | ss_cold | 112 | 28.5 | 33.7 | 0.78 | 2.7 (9.4) |
-| 64 | ss_cold | 143 | 28.5 | 35.0 | 0.70 | 3.1 (14.1) |
-| 16 | ss_hot | 131 | 22.4 | 26.3 | 0.88 | 5.8 (21.9) |
-| 64 | ss_hot | 172 | 19.6 | 25.6 | 0.70 | 4.9 (18.8) |
-| 2048 | ss_hot | 231 | 4.4 | 10.6 | 0.45 | 11.5 (53.1) |
-| 64 | ff_hot | 217 | 25.4 | 33.1 | 0.61 | 2.0 (10.9) |
+| 16 | tt | 142 | 27.7 | 33.7 | 0.76 | |
+| 64 | tt | 184 | 27.4 | 34.4 | 0.65 | |
+| 2048 | tt | 282 | 25.1 | 34.6 | 0.50 | |
+| 16 | ss_cold | 118 | 30.1 | 35.2 | 0.81 | 2.5 (9.4) |
+| 64 | ss_cold | 151 | 29.9 | 36.3 | 0.73 | 3.2 (14.1) |
+| 16 | ss_hot | 131 | 22.4 | 26.4 | 0.88 | 5.5 (21.9) |
+| 64 | ss_hot | 171 | 19.8 | 25.9 | 0.70 | 4.2 (18.8) |
+| 2048 | ss_hot | 232 | 4.4 | 10.8 | 0.45 | 10.8 (53.1) |
+| 64 | ff_hot | 221 | 25.4 | 33.0 | 0.62 | 1.9 (7.8) |
 
 The bias lifts the channel currents above the junctions, so the rival keeps a
-median |dV| of 24 to 29 mV at tt, the cold corners and ff_hot for every
+median |dV| of 23 to 30 mV at tt, the cold corners and ff_hot for every
 load, close to the 25 mV budget, and its flips fall to 1 to 3 % there. ss_hot
-is its weak corner: the median |dV| falls from 22 mV at 16 fingers to 4 mV at
-2048, and the flips rise from 5 to 12 %. The fixed-offset ratio falls from
-0.88 to 0.45 with the load, still above 0.3. The outputs reach 540 to 585 mV
+is its weak corner. Its median |dV| falls from 22 mV at 16 fingers to 4 mV at
+2048, and the flips rise from 5 to 11 %. The fixed-offset ratio falls from
+0.88 to 0.45 with the load, still above 0.3. The outputs reach 535 to 575 mV
 at ff_cold, above the comparator's planned 0 to 0.5 V, for every load.
 
-For the rival, too, 64 fingers keep most of the median |dV| at ss_hot (19.6
+For the rival, too, 64 fingers keep most of the median |dV| at ss_hot (19.8
 mV, against 22.4 mV at 16 fingers) and lower the ratio. A single-segment
 switch and footer, which the architecture allows the rival, were not
 studied.
@@ -147,15 +148,19 @@ without mismatch (62.2 mV at ss for the minimum device).
 At tt, 27 C, with gmin 1e-20, 5 of the 192 points fell back to the transient
 operating point. Three more printed an output near 0 V without any fallback
 note. Solved again at the rule's gmin of 1e-18, those three agree with the
-model within 0.9 mV, so they were false ngspice points. On the other 184:
+model within 0.9 mV, so they were false ngspice points. On the other 184,
+with the refitted model:
 
 | Figure | ngspice | Hand model |
 |---|---|---|
-| Median \|dV\| (mV) | 11.5 | 11.2 |
+| Median \|dV\| (mV) | 11.5 | 11.3 |
 | Sigma of dV (mV) | 15.8 | 15.6 |
-| Output difference, median (worst) (mV) | 0.52 (3.5) | |
-| dV difference, median, 95th percentile, worst (mV) | 0.27, 0.82, 2.7 | |
+| Output difference, median (worst) (mV) | 0.45 (2.4) | |
+| dV difference, median, 95th percentile, worst (mV) | 0.19, 0.55, 2.8 | |
 | Sign of dV in agreement | 184 of 184 | |
+
+The model before the refit gave 11.2 mV and 15.6 mV, output differences of
+0.52 (3.5) mV and dV differences of 0.27, 0.82 and 2.7 mV on the same points.
 
 At ss, -40 C the ngspice population gives nothing to compare. At gmin
 1e-24, 177 points fell back, 13 did not finish within 20 minutes and the two
@@ -164,6 +169,8 @@ about 91 mV below the model's and with a median |dV| of 3.6 mV against the
 model's 14.2 mV, which is the gmin current of the architecture's Tolerances
 section rather than the circuit. The check at the cold corner is therefore a
 listed miss, and the cold rows of this study rest on the model alone, backed
-by the small-array cases at ss, -40 C where ngspice converges (device fit
-report).
+by the small-array cases at ss, -40 C and at lowv that hold in ngspice under
+a tighter gmin and a second start (device fit report). With grounded gates
+those are two parallel cases only. The others carry a gate rail at 0.25 to
+0.35 V.
 
