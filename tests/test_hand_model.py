@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,20 +17,29 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 UNIT = ROOT / "cells" / "sca_unit.spice"
 AGREEMENT = 0.005
+SETTLED = 1e-4
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 85, 1.71), "ff_hot": ("ff", 85, 1.89),
-           "ss_cold": ("ss", -40, 1.71), "ff_cold": ("ff", -40, 1.89)}
+           "ss_cold": ("ss", -40, 1.71), "ff_cold": ("ff", -40, 1.89), "lowv": ("ss", -40, 1.62)}
+MODEL_CORNERS = {"lowv": "ss_cold"}
+COLD = ["ss_cold", "ff_cold", "lowv"]
 ARRAYS = sorted(path.stem for path in CASES.glob("array_*.sp") if path.stem != "array_2x1_hidden_shift")
 PRINTED = re.compile(r"^v\((\w+)\) = (\S+)\s*$", re.MULTILINE)
 SHIFT = re.compile(r"^let shifted = base ([+-]) (\S+)\nalter @m\.(\S+)\.msky130_fd_pr__nfet_01v8\[delvto\] = "
                    r"\$&shifted$", re.MULTILINE)
 RAIL = re.compile(r"^v\w* (\w+) 0 (\S+)$", re.MULTILINE)
 
-# ngspice falls back to its transient operating point on these cases, so
-# they have no simulated figure to compare with (design review GR1)
-FALLBACKS = {
-    "ss_cold": ["array_1x2_high", "array_2x1_high", "array_2x1_low", "array_2x1_split", "array_2x2_high",
-                "array_2x2_low", "array_2x2_mixed", "array_cells_2x2"],
-    "ff_cold": ["array_2x1_high", "array_2x1_split", "array_2x2_high", "array_2x2_mixed", "array_cells_2x2"],
+# ngspice falls back to its transient operating point on these cases, or
+# its point moves under the tighter gmin or the second start, so they have
+# no simulated figure to compare with (design review GR1, device fit report)
+UNSETTLED = {
+    "ss_cold": ["array_1x2_high", "array_1x2_load16", "array_2x1_high", "array_2x1_low", "array_2x1_split",
+                "array_2x2_high", "array_2x2_low", "array_2x2_mixed", "array_4x1_rail300_load64",
+                "array_4x4_rail250_load64", "array_cells_2x2"],
+    "ff_cold": ["array_1x2_high", "array_2x1_high", "array_2x1_split", "array_2x2_high", "array_2x2_mixed",
+                "array_cells_2x2"],
+    "lowv": ["array_1x2_high", "array_1x2_load16", "array_2x1_high", "array_2x1_low", "array_2x1_split",
+             "array_2x2_high", "array_2x2_low", "array_2x2_mixed", "array_4x1_rail300_load64",
+             "array_4x4_rail250_load64", "array_cells_2x2"],
 }
 
 
@@ -53,15 +63,41 @@ def read_printed(log):
     return found
 
 
-def simulate(case, corner, folder):
+def run_case(deck, corner, folder):
     process, temperature, vdd = CORNERS[corner]
-    run = subprocess.run([ROOT / "benches" / "run_deck", CASES / f"{case}.sp", UNIT, process, str(temperature),
-                          str(vdd), folder], capture_output=True, text=True)
+    run = subprocess.run([ROOT / "benches" / "run_deck", deck, UNIT, process, str(temperature), str(vdd), folder],
+                         capture_output=True, text=True)
     if run.returncode != 0:
         raise SimulationError(run.stdout + run.stderr)
     if "Transient op started" in run.stdout:
         raise SimulationError("ngspice fell back to its transient operating point")
     return read_printed(run.stdout)
+
+
+def variants(text, nodeset):
+    """The case with a tenfold tighter gmin, and with a .nodeset start."""
+    if text.count("\nop\n") != 1 or text.count("\n.control\n") != 1:
+        raise SimulationError("a case needs one op line and one .control line")
+    tight = text.replace("\nop\n", "\nlet tight = $gmin / 10\noption gmin = $&tight\nop\n")
+    start = text.replace("\n.control\n", f"\n{nodeset}\n.control\n")
+    return {"a tenfold tighter gmin": tight, "a start at the hand model's solution": start}
+
+
+def simulate(case, corner, folder):
+    """At the cold corners the point must also hold, within 0.1 mV, under a
+    tenfold tighter gmin and from a second start (architecture, Tolerances,
+    rule 3)."""
+    printed = run_case(CASES / f"{case}.sp", corner, folder / "rule")
+    if corner not in COLD:
+        return printed
+    for number, (what, text) in enumerate(variants((CASES / f"{case}.sp").read_text(), nodeset(case, corner)).items()):
+        deck = folder / f"variant_{number}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(text)
+        node, move = worst_disagreement(run_case(deck, corner, folder / f"variant_{number}"), printed)
+        if move >= SETTLED:
+            raise SimulationError(f"{what} moves {node} by {1000 * move:.3f} mV")
+    return printed
 
 
 def read_case(case, vdd):
@@ -79,17 +115,24 @@ def read_case(case, vdd):
 
 
 def model(case, corner, printed):
-    parameters = fit.read_parameters()[corner]
+    parameters = fit.read_parameters()[MODEL_CORNERS.get(corner, corner)]
     devices, shifts, rails = read_case(case, CORNERS[corner][2])
     network = Network(devices, rails)
     solution = network.solve(parameters, [[shifts.get(device.name, 0.0) for device in devices]])
     return {node: values[0] for node, values in network.voltages(solution, printed).items()}
 
 
+def nodeset(case, corner):
+    devices, _, rails = read_case(case, CORNERS[corner][2])
+    nodes = sorted({node for device in devices for node in (device.drain, device.source)} - set(rails))
+    solution = model(case, corner, nodes)
+    return ".nodeset " + " ".join(f"v({node})={solution[node]:.6g}" for node in nodes)
+
+
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("arrays")
-    jobs = [(case, corner) for case in ARRAYS + ["array_2x1_hidden_shift"] for corner in CORNERS]
+    jobs = [(case, corner) for case in ARRAYS for corner in CORNERS] + [("array_2x1_hidden_shift", "tt")]
 
     def attempt(job):
         try:
@@ -105,9 +148,8 @@ def agreement_cases():
     for corner in CORNERS:
         for case in ARRAYS:
             marks = []
-            if case in FALLBACKS.get(corner, []):
-                marks = [pytest.mark.xfail(strict=True, raises=SimulationError,
-                                           reason="ngspice falls back to its transient operating point")]
+            if case in UNSETTLED.get(corner, []):
+                marks = [pytest.mark.xfail(strict=True, raises=SimulationError, reason="no settled ngspice point")]
             yield pytest.param(case, corner, marks=marks, id=f"{case}-{corner}")
 
 
@@ -155,6 +197,77 @@ def test_agreement_limit(simulated_out, agrees):
 def test_disagreement_needs_both_solutions(modelled, simulated):
     with pytest.raises(ValueError):
         worst_disagreement(modelled, simulated)
+
+
+def fake_runs(monkeypatch, outputs):
+    """Stands in for ngspice: the rule's run and the two variants print the
+    given outputs, in that order."""
+    def run(deck, corner, folder):
+        return {"out": outputs[folder.name]}
+    monkeypatch.setattr(sys.modules[__name__], "run_case", run)
+
+
+@pytest.mark.parametrize("tight, start, settled", [
+    (0.10011, 0.1, False),
+    (0.1, 0.10011, False),
+    (0.09989, 0.1, False),
+    (0.10009, 0.09991, True),
+])
+def test_cold_point_must_hold_under_both_variants(tight, start, settled, monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"rule": 0.1, "variant_0": tight, "variant_1": start})
+    if settled:
+        assert simulate("array_1x2_low", "lowv", tmp_path) == {"out": 0.1}
+    else:
+        with pytest.raises(SimulationError, match="moves out by 0.11"):
+            simulate("array_1x2_low", "lowv", tmp_path)
+
+
+def test_warm_point_needs_no_variants(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"rule": 0.1})
+    assert simulate("array_1x2_low", "tt", tmp_path) == {"out": 0.1}
+
+
+def test_variants_change_only_gmin_and_start():
+    text = (CASES / "array_2x1_high.sp").read_text()
+    found = variants(text, ".nodeset v(out)=0.1 v(x)=0.001")
+    tight, start = found.values()
+    assert tight.replace("let tight = $gmin / 10\noption gmin = $&tight\n", "") == text
+    assert start.replace(".nodeset v(out)=0.1 v(x)=0.001\n", "") == text
+    assert start.index(".nodeset") < start.index(".control")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(".endc", "op\n.endc"),
+    lambda text: text.replace("\nop\n", "\n"),
+    lambda text: text.replace("\n.control\n", "\n"),
+])
+def test_case_without_one_op_fails(edit):
+    with pytest.raises(SimulationError):
+        variants(edit((CASES / "array_2x1_high.sp").read_text()), ".nodeset v(out)=0.1")
+
+
+def test_nodeset_names_every_free_node():
+    line = nodeset("array_4x4_rail350_load4", "lowv")
+    nodes = [word.split("=")[0] for word in line.split()[1:]]
+    assert nodes == sorted(["v(out)"] + [f"v(n{column}_{row})" for column in range(1, 5) for row in range(1, 4)])
+
+
+def test_generated_cases_match_their_generator():
+    for path in sorted(CASES.glob("array_*.sp")):
+        text = path.read_text()
+        if "generated by tests/array_case.tcl" not in text:
+            continue
+        arguments = text.splitlines()[1].split("tests/array_case.tcl ")[1].split()
+        written = subprocess.run(["tclsh", ROOT / "tests" / "array_case.tcl", *arguments], capture_output=True,
+                                 text=True, check=True).stdout
+        assert written == text, path.name
+
+
+@pytest.mark.parametrize("arguments", [["2", "2", "4", "0.25", "11"], ["0", "2", "4", "0.25", "11", "40"],
+                                       ["2", "2", "4", "high", "11", "40"]])
+def test_case_generator_refuses_bad_arguments(arguments):
+    run = subprocess.run(["tclsh", ROOT / "tests" / "array_case.tcl", *arguments], capture_output=True, text=True)
+    assert run.returncode != 0 and not run.stdout
 
 
 @pytest.mark.parametrize("log", ["v(out) = 1.2e-01x", "v(out) = \n", "nothing printed here"])
