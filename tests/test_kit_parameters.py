@@ -95,6 +95,7 @@ def project_netlists(tmp_path):
     for name, command in {
         "twin.spice": ["tclsh", ROOT / "benches" / "array_study" / "twin.tcl", "64", "6"],
         "array_case.sp": ["tclsh", ROOT / "tests" / "array_case.tcl", "2", "2", "4", "0.25", "1", "40"],
+        "switch.spice": ["tclsh", ROOT / "benches" / "switch_study" / "netlist.tcl", "6", "0.18", "0.42"],
     }.items():
         written = tmp_path / name
         written.write_text(subprocess.run(command, capture_output=True, text=True, check=True).stdout)
