@@ -418,10 +418,19 @@ and the reasons for the input pair's size.
 `scapuf/model.py` solves equation 1 of the paper for every device of an
 array, with a junction for each drawn drain and source, and reads the same
 SPICE netlists as ngspice. Its parameters are fitted to the kit's nfet_01v8
-at every locked process and temperature (device fit report), and it agrees
-with ngspice within 5 mV on the small arrays wherever ngspice converges. The
-array study report uses it to size the load, and the tolerance rule uses it
-to set gmin per temperature.
+at every locked process and temperature (device fit report). On the 23
+small-array cases in `tests/cases/`, thirteen of them written by
+`tests/array_case.tcl`, it agrees with ngspice within 3 mV wherever ngspice
+gives a settled point, at every locked corner and at lowv. At -40 C a point
+counts as settled only if it holds under a tenfold tighter gmin and a second
+start. With grounded gates at -40 C ngspice can print points that are no
+solution, and the report shows how. The array study report uses the model to
+size the load, and the tolerance rule uses it to set gmin per temperature.
+
+A kit subcircuit takes only the parameters on its `.param` line and ignores
+any other on an instance line, `delvto=` among them, so threshold shifts are
+set with `alter` on the inner model. A test fails on any netlist of the
+project that sets an undeclared parameter.
 
 ## Operating points
 
