@@ -89,33 +89,34 @@ def test_grounded_gates_hold_at_cold_corners(corner, tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
 
 
-def test_single_segment_rival_holds_at_ff_cold(tmp_path):
-    run = converge(tmp_path, "ff_cold", "0.3", segments=1)
+@pytest.mark.parametrize("corner", ["ff_cold", "lowv"])
+def test_single_segment_rival_holds(corner, tmp_path):
+    run = converge(tmp_path, corner, "0.3", segments=1)
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.count("start_move_mv") == 2
 
 
-@pytest.mark.parametrize("corner, segments", [("ff_cold", 1), ("lowv", 6)])
+@pytest.mark.parametrize("corner, segments", [("ff_cold", 1), ("ss_cold", 6)])
 def test_rival_settles_at_cold_corners(corner, segments, tmp_path):
     run = converge(tmp_path, corner, "0.3", segments, method="1e4")
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.count("start_move_mv") == 2
 
 
-# Listed miss: at ss, -40 C the six-segment rival's outputs still drift at
-# the end of 10,000 s, with no decay that the settling check can fit.
-@pytest.mark.xfail(strict=True, reason="the rival's transient does not settle at ss, -40 C")
-def test_rival_settles_at_ss_cold(tmp_path):
-    run = converge(tmp_path, "ss_cold", "0.3", method="1e4")
+# Listed miss: at lowv the six-segment rival settles in 10,000 s, but in
+# the transient twice as long outa drifts by 0.05 mV without a decay that
+# the settling check can fit.
+@pytest.mark.xfail(strict=True, reason="the rival's doubled transient does not settle at lowv")
+def test_rival_settles_at_lowv(tmp_path):
+    run = converge(tmp_path, "lowv", "0.3", method="1e4")
     assert run.returncode == 0, run.stdout + run.stderr
 
 
-# Listed misses: the single-segment rival converges at some challenges of
-# ss, -40 C only, and at lowv the second start moves an output by 0.15 mV.
-@pytest.mark.xfail(strict=True, reason="the rival's cold operating points do not all converge to one solution")
-@pytest.mark.parametrize("corner", ["ss_cold", "lowv"])
-def test_single_segment_rival_holds_at_slow_cold_corners(corner, tmp_path):
-    run = converge(tmp_path, corner, "0.3", segments=1)
+# Listed miss: the single-segment rival converges at ss, -40 C on challenge 0
+# only.
+@pytest.mark.xfail(strict=True, reason="the rival's operating point falls back at ss, -40 C")
+def test_single_segment_rival_holds_at_ss_cold(tmp_path):
+    run = converge(tmp_path, "ss_cold", "0.3", segments=1)
     assert run.returncode == 0, run.stdout + run.stderr
 
 

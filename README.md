@@ -444,10 +444,12 @@ fallback. `benches/header` writes the header that signoff gives a deck.
 
 The operating points hold at the warm corners in both gate modes. With
 grounded gates no method gives a cold operating point yet. The rival holds
-at ff, -40 C and at the low supply by the transient method, and at ff, -40 C
-with a single-segment switch also by Newton, but at ss, -40 C by no method.
-The operating points report gives the methods and the convergence test of
-each corner.
+by the transient method at ss, -40 C and ff, -40 C, and with a
+single-segment switch by Newton at ff, -40 C and at the low supply. At the
+low supply the six-segment rival's transient settles in 10,000 s but drifts
+in the convergence test's transient of twice that length. The cold verdicts
+change with the hand model's start, and the operating points report gives
+the methods, the runs and the convergence test of each corner.
 
 ## Folders
 

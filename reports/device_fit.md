@@ -186,6 +186,13 @@ of `benches/run_deck`, not kept, on `array_1x2_load16` at lowv:
   is 3e-19 or 1e-18 S, although 1e-18 S alone would carry the whole current
   at 10 mV.
 
+A looser gmin can make such points converge, but at gmin's own level. In
+one-off runs at ss_cold, `array_2x1_high` converged at 4.6 mV with gmin
+1e-16 S, where the model gives 90 mV, and fell back at 1e-18 S, and
+`array_1x2_low` moved from 17.95 to 12.59 mV when gmin went from the rule's
+1e-22 to 3e-18 S. A looser gmin therefore gave no point here that would pass
+the tighter-gmin variation.
+
 So a point that ngspice prints at -40 C with grounded gates can be no
 solution at all, and it can hold under both of the convergence test's
 variations. Against this point the second start at the refitted model's
@@ -217,4 +224,6 @@ ss_cold rose from 143 to 151 mV and the median |dV| from 28.5 to 29.9 mV,
 with the mean flips at 3.1 and 3.2 %, and the rows at lowv moved alike.
 Every other row at 64 fingers moved by at most 3.6 mV in common mode and 0.6
 mV in median |dV|. The tolerance rule's gmin bounds moved by under 2 % and
-kept every setting.
+kept every setting. The convergence test starts every case from the model's
+solution, and three of its cold verdicts changed with the new start
+(operating points report).

@@ -84,26 +84,36 @@ reltol |V| + vntol, so a change within that between samples counts as
 settled. A ramp of 49 uV per third at 0.5 V passes and one of 53 uV fails.
 
 Method 1 gave no cold point (simulation cost report). The table gives methods
-2 and 3 from `benches/convergence/corners 64 3`, on challenges 0 and 1 of
-`benches/challenges.txt`. A case runs both challenges before it stops at a
-failure, so each cell covers both.
+2 and 3 from the run of `benches/convergence/corners 64 3` on the hand model
+refitted for the cold corners (device fit report), whose solution starts
+every case, on challenges 0 and 1 of `benches/challenges.txt`. A case runs
+both challenges before it stops at a failure, so each cell covers both.
 
 | Corner | Gates | Operating point | Transient of 10,000 s |
 |---|---|---|---|
-| ss_cold | grounded, six segments | falls back, also from the hand model | 0.96 and 0.27 mV still to come |
-| ss_cold | `vg` 0.3 V, six segments | falls back, also from the hand model | drifts without decay on challenge 0, settles on challenge 1 |
-| ss_cold | `vg` 0.3 V, one segment | converges on challenge 0, falls back on challenge 1, also from the hand model | 0.89 mV still to come on challenge 0, settles on challenge 1 |
-| ff_cold | grounded, six segments | falls back, also from the hand model | 0.37 mV still to come on challenge 0, a drift without decay on challenge 1 |
+| ss_cold | grounded, six segments | falls back, also from the hand model | 0.10 and 0.84 mV still to come |
+| ss_cold | `vg` 0.3 V, six segments | falls back, also from the hand model | holds |
+| ss_cold | `vg` 0.3 V, one segment | converges on challenge 0, falls back on challenge 1, also from the hand model | 0.16 mV still to come on challenge 0, drifts without decay on challenge 1 |
+| ff_cold | grounded, six segments | falls back, also from the hand model | 0.34 and 0.59 mV still to come |
 | ff_cold | `vg` 0.3 V, six segments | falls back, also from the hand model | holds |
 | ff_cold | `vg` 0.3 V, one segment | holds | holds |
-| lowv | grounded, six segments | falls back, also from the hand model | 2.07 and 1.53 mV still to come |
-| lowv | `vg` 0.3 V, six segments | falls back, also from the hand model | holds |
-| lowv | `vg` 0.3 V, one segment | converges, but on challenge 1 the hand model's start moves `outb` by 0.15 mV | 0.38 and 0.28 mV still to come |
+| lowv | grounded, six segments | falls back, also from the hand model | drifts without decay on challenge 0, 0.85 mV still to come on challenge 1 |
+| lowv | `vg` 0.3 V, six segments | falls back, also from the hand model | settles in 10,000 s, but in the transient twice as long `outa` drifts by 0.05 mV without decay on challenge 0 |
+| lowv | `vg` 0.3 V, one segment | holds | drifts without decay on both challenges |
 
 "Still to come" is the settling check's estimate for challenges 0 and 1, and a
 transient is accepted at under 0.1 mV. "Drifts without decay" means that the
 output moved as far or farther in the last third of the transient as in the
 second, so no time constant could be fitted.
+
+The run before the refit, on the same decks, differed in three cases. The
+six-segment rival's transient at ss_cold drifted without decay on challenge 0,
+the one at lowv held, and the single-segment rival's operating point at lowv
+moved `outb` by 0.15 mV from the hand model's start on challenge 1. With
+grounded gates its transients left 0.96 and 0.27 mV still to come at ss_cold,
+0.37 mV and a drift at ff_cold, and 2.07 and 1.53 mV at lowv. The verdicts at
+the cold corners therefore depend on where each case starts, and a case that
+holds now may fail from another start.
 
 The same decks with grounded gates were also run outside the scripts with
 abstol from 1e-12 to 1e-24 A, with a larger iteration limit for the operating
@@ -143,7 +153,7 @@ load average of 4 to 10.
 | ff_cold | `vg` 0.3 V, one segment | operating point | 5 to 8 s, holds | 10 to 18 s, holds |
 | ff_cold | `vg` 0.3 V, one segment | transient of 10,000 s | 7 to 11 s, holds | 46 to 49 s, challenge 0 still drifts |
 | ff_cold | `vg` 0.3 V, six segments | transient of 10,000 s | 11 to 19 minutes, holds | not run |
-| lowv | `vg` 0.3 V, six segments | transient of 10,000 s | 18 to 34 s, holds | 18 to 20 minutes, drifts without decay on challenge 0 and 0.24 mV still to come on challenge 1 |
+| lowv | `vg` 0.3 V, six segments | transient of 10,000 s | 18 to 34 s, held before the refit | 18 to 20 minutes, drifts without decay on challenge 0 and 0.24 mV still to come on challenge 1 |
 
 Each case at 256 fingers is one `benches/convergence/run` with 256 as its
 finger count, for example `benches/convergence/run ss_mm -40 1.62 ss_cold 256
@@ -164,8 +174,8 @@ requires the outputs to move by less than 0.1 mV between them. For an
 operating point, the other two ways are a tenfold tighter gmin and a start
 from the hand model's solution. For the transient method, they are a transient
 twice as long and a start from the hand model's solution at the process's 27 C
-reference. `benches/convergence/corners 64 3` ran every case below and wrote
-its summary.
+reference. `benches/convergence/corners 64 3` ran every case below on the
+refitted hand model and wrote its summary, in 83 minutes on 8 cores.
 
 The summary gives the largest move over both challenges, for the tighter gmin
 or the longer transient and for the second start, and the largest estimate
@@ -174,31 +184,32 @@ reach, and an empty cell one that the method does not give.
 
 | Corner | Gates | Method | Verdict | Tighter or longer (mV) | Second start (mV) | Still to come (mV) |
 |---|---|---|---|---|---|---|
-| tt | grounded | operating point | holds | 0.0126 | 0.0045 | |
+| tt | grounded | operating point | holds | 0.0126 | 0.0024 | |
 | tt | `vg` 0.3 V | operating point | holds | 0.0000 | 0.0000 | |
 | ss_cold | grounded | operating point | fails, falls back | - | - | |
-| ss_cold | grounded | transient | fails, not settled | - | - | 0.96 |
+| ss_cold | grounded | transient | fails, not settled | - | - | 0.84 |
 | ss_cold | `vg` 0.3 V | operating point | fails, falls back | - | - | |
-| ss_cold | `vg` 0.3 V | transient | fails, drifts | - | - | no decay |
+| ss_cold | `vg` 0.3 V | transient | holds | 0.0095 | 0.0080 | 0.059 |
 | ss_cold | `vg` 0.3 V, one segment | operating point | fails, falls back | - | - | |
-| ss_cold | `vg` 0.3 V, one segment | transient | fails, not settled | - | - | 0.89 |
+| ss_cold | `vg` 0.3 V, one segment | transient | fails, drifts | - | - | no decay |
 | ff_cold | grounded | operating point | fails, falls back | - | - | |
-| ff_cold | grounded | transient | fails, drifts | - | - | no decay |
+| ff_cold | grounded | transient | fails, not settled | - | - | 0.59 |
 | ff_cold | `vg` 0.3 V | operating point | fails, falls back | - | - | |
 | ff_cold | `vg` 0.3 V | transient | holds | 0.0001 | 0.0001 | 0.0001 |
 | ff_cold | `vg` 0.3 V, one segment | operating point | holds | 0.0000 | 0.0025 | |
-| ff_cold | `vg` 0.3 V, one segment | transient | holds | 0.0020 | 0.0003 | 0.0019 |
+| ff_cold | `vg` 0.3 V, one segment | transient | holds | 0.0025 | 0.0004 | 0.0024 |
 | lowv | grounded | operating point | fails, falls back | - | - | |
-| lowv | grounded | transient | fails, not settled | - | - | 2.07 |
+| lowv | grounded | transient | fails, drifts | - | - | no decay |
 | lowv | `vg` 0.3 V | operating point | fails, falls back | - | - | |
-| lowv | `vg` 0.3 V | transient | holds | 0.0215 | 0.0140 | 0.033 |
-| lowv | `vg` 0.3 V, one segment | operating point | fails | 0.0000 | 0.146 | |
-| lowv | `vg` 0.3 V, one segment | transient | fails, not settled | - | - | 0.38 |
+| lowv | `vg` 0.3 V | transient | fails, drifts in the longer run | - | - | no decay |
+| lowv | `vg` 0.3 V, one segment | operating point | holds | 0.0000 | 0.0000 | |
+| lowv | `vg` 0.3 V, one segment | transient | fails, drifts | - | - | no decay |
 
 Only tt meets the convergence test in both gate modes, and with grounded
 gates no cold case holds. The six-segment rival, which uses the drawn unit
-cell, holds by the transient method at ff_cold and lowv, and the
-single-segment rival holds by both methods at ff_cold.
+cell, holds by the transient method at ss_cold and ff_cold. The
+single-segment rival holds by the operating point at ff_cold and lowv, and by
+the transient at ff_cold.
 
 ## Rows left unmeasured
 
@@ -209,17 +220,18 @@ the stretch row `energy_per_bit` at ss_cold, whose evaluation starts from the
 tile's operating point. `offset_sigma` at ss_cold measures the comparator
 alone and does not depend on the arrays.
 
-The rival's rows of our own at ss_cold have no method in either switch. At
-ff_cold and lowv the six-segment rival, which is the drawn unit cell, holds by
-the transient method at 64 fingers. At ff_cold, however, one point took 11 to
-19 minutes, so even the short form's 8 instances by 8 challenges do not fit
-CI, and its rows there stay unmeasured in CI. At 256 fingers the transient
+At ss_cold and ff_cold the six-segment rival, which is the drawn unit cell,
+holds by the transient method at 64 fingers, and at lowv it holds by no
+method in this run. At ss_cold a case of two challenges took one minute. At
+ff_cold, however, one point took 11 to 19 minutes, so even the short form's 8
+instances by 8 challenges do not fit CI, and its rows there stay unmeasured in
+CI. At 256 fingers the transient
 method held in neither case that was run, ff_cold with one segment and lowv
 with six.
 
 The tests keep these cases as listed misses in `tests/test_convergence.py`
-(strict expected failures), together with the cases that hold at tt, ff_cold
-and lowv.
+(strict expected failures), together with the cases that hold at tt,
+ss_cold, ff_cold and lowv.
 
 ## The drawn twin arrays at lowv
 
