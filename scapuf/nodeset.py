@@ -18,10 +18,14 @@ def main(arguments):
     gate = float(arguments[4]) if len(arguments) == 5 else 0.0
     devices = read_netlist(netlist.read_text(), TOP)
     network = Network(devices, rails(word, vdd, gate))
-    solution = network.solve(read_parameters()[corner])
+    print(nodeset_line(network, network.solve(read_parameters()[corner])))
+
+
+def nodeset_line(network, solution):
+    """A .nodeset line at every free node of the first instance of a solution."""
     names = sorted(name for name, root in network.root.items() if root not in network.rails)
     voltages = network.voltages(solution, names)
-    print(".nodeset " + " ".join(f"v({name})={voltages[name][0]:.6g}" for name in names))
+    return ".nodeset " + " ".join(f"v({name})={voltages[name][0]:.6g}" for name in names)
 
 
 if __name__ == "__main__":

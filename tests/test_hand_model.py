@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from scapuf import fit
+from scapuf.nodeset import nodeset_line
 from scapuf.population import PopulationError, compare
 from scapuf.model import (ConvergenceError, Network, SmallArray, bracketed_root, parallel_output, read_netlist, series_output,
                           square_output, worst_disagreement)
@@ -114,19 +115,20 @@ def read_case(case, vdd):
     return devices, shifts, rails
 
 
-def model(case, corner, printed):
+def solve_case(case, corner):
     parameters = fit.read_parameters()[MODEL_CORNERS.get(corner, corner)]
     devices, shifts, rails = read_case(case, CORNERS[corner][2])
     network = Network(devices, rails)
-    solution = network.solve(parameters, [[shifts.get(device.name, 0.0) for device in devices]])
+    return network, network.solve(parameters, [[shifts.get(device.name, 0.0) for device in devices]])
+
+
+def model(case, corner, printed):
+    network, solution = solve_case(case, corner)
     return {node: values[0] for node, values in network.voltages(solution, printed).items()}
 
 
 def nodeset(case, corner):
-    devices, _, rails = read_case(case, CORNERS[corner][2])
-    nodes = sorted({node for device in devices for node in (device.drain, device.source)} - set(rails))
-    solution = model(case, corner, nodes)
-    return ".nodeset " + " ".join(f"v({node})={solution[node]:.6g}" for node in nodes)
+    return nodeset_line(*solve_case(case, corner))
 
 
 @pytest.fixture(scope="module")

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from scapuf.model import _logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
@@ -41,18 +43,10 @@ def declared(device, folder=KIT):
 
 
 def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ParameterError(f"continuation with nothing to continue: {raw}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return _logical_lines(text)
+    except ValueError as error:
+        raise ParameterError(str(error)) from None
 
 
 def undeclared(text, folder=KIT):
