@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes a small-array case for the hand model's agreement test: ROWS
-# devices in series in each of COLUMNS parallel columns under a load of
-# FINGERS minimum fingers, with every gate on a rail at GATE volts (0 ties
-# them to ground) and a threshold shift per device drawn with SIGMA mV.
+# A small-array case for the hand model's agreement test. A GATE of 0 ties
+# the gates to ground, and SIGMA is in mV.
 # Usage: tclsh tests/array_case.tcl ROWS COLUMNS FINGERS GATE SEED SIGMA > CASE.sp
 
 if {[llength $argv] != 6} {
@@ -49,8 +47,8 @@ for {set column 1} {$column <= $columns} {incr column} {
     for {set row 1} {$row <= $rows} {incr row} {
         set drain [expr {$row == 1 ? "out" : "n${column}_[expr {$row - 1}]"}]
         set source [expr {$row == $rows ? "0" : "n${column}_$row"}]
-        puts "xm$column$row $drain $rail $source 0 $device as=0.1197 ps=1.41"
-        lappend names xm$column$row
+        puts "xm${column}_$row $drain $rail $source 0 $device as=0.1197 ps=1.41"
+        lappend names xm${column}_$row
         if {$row < $rows} {
             append printed " v($source)"
         }
