@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 import pytest
@@ -21,6 +22,7 @@ class ParameterError(RuntimeError):
     pass
 
 
+@lru_cache(maxsize=None)
 def declared(device, folder=KIT):
     """The parameter names of the .param lines of the kit's subcircuit,
     which are all that ngspice takes from an instance line."""
@@ -53,7 +55,6 @@ def undeclared(text, folder=KIT):
     """(instance, parameter) for every kit device instance line that sets a
     parameter that its subcircuit does not declare."""
     found = []
-    known = {}
     control = False
     for line in logical_lines(text):
         lowered = line.lower()
@@ -67,11 +68,9 @@ def undeclared(text, folder=KIT):
         models = [word for word in words[1:] if "=" not in word]
         if not models or not DEVICE.fullmatch(models[-1]):
             continue
-        device = models[-1]
-        if device not in known:
-            known[device] = declared(device, folder)
+        names = declared(models[-1], folder)
         for word in words[1:]:
-            if "=" in word and word.split("=")[0] not in known[device]:
+            if "=" in word and word.split("=")[0] not in names:
                 found.append((words[0], word.split("=")[0]))
     return found
 
