@@ -12,9 +12,14 @@ BLOCKS := sca_unit_grid sca_twin_array
 # the load that the array study recommends
 LOAD_FINGERS := 64
 
-.PHONY: all gds netlists check test signoff study fit array-study tolerances matching-study clean
+# the kit's sections and devices that the tests load
+KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MODEL_SECTIONS := tt ss ff tt_mm ss_mm ff_mm
+MODEL_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 
-all: gds netlists
+.PHONY: all gds netlists models check test signoff study fit array-study tolerances matching-study clean
+
+all: gds netlists models
 
 gds: $(CELLS:%=build/gds/%.gds) $(WIRES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
@@ -38,10 +43,19 @@ build/gds/sca_twin_array.gds: build/gds/sca_unit.gds build/gds/sca_footer.gds bu
 netlists: gds
 	signoff extract $(CONFIG) $(CELLS) $(BLOCKS)
 
+models: build/models/sky130.lib.spice
+
+build/models/sky130.lib.spice: benches/models/generate $(KIT_LIBRARY) Makefile
+	@mkdir -p build/models
+	benches/models/generate $(KIT_LIBRARY) $@ "$(MODEL_SECTIONS)" "$(MODEL_DEVICES)"
+
 check: test signoff
 
 test: all
-	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests
+	@started=$$(date +%s); status=0; \
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests || status=$$?; \
+	awk -v seconds=$$(( $$(date +%s) - started )) 'BEGIN {printf "tests took %.1f min\n", seconds / 60}'; \
+	exit $$status
 
 signoff: all
 	signoff run $(CONFIG)
