@@ -53,7 +53,7 @@ check: test signoff
 
 test: all
 	@started=$$(date +%s); status=0; \
-	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests || status=$$?; \
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q --durations=5 tests || status=$$?; \
 	awk -v seconds=$$(( $$(date +%s) - started )) 'BEGIN {printf "tests took %.1f min\n", seconds / 60}'; \
 	exit $$status
 
