@@ -5,6 +5,6 @@ from pathlib import Path
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
-# the kit's sections and devices that the project uses, which load in a
-# twentieth of the kit's library's time (tests/test_models.py)
+# the kit's sections and devices that the project uses, which load in
+# 0.15 s where the kit's library takes about 5 s (tests/test_models.py)
 os.environ["SCAPUF_MODELS"] = str(Path(__file__).resolve().parent.parent / "build" / "models" / "sky130.lib.spice")

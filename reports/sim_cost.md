@@ -282,14 +282,19 @@ measured. At 128 fingers 8.5 minutes are left, and from 256 fingers on no
 challenge count fits, since the setups alone take 44 minutes on 2 cores. Of
 the 84.9 core-minutes at 64 fingers, 49.7 are setups of `puf` and `puf_pair`
 runs, so a larger load needs a cheaper setup per run as well as fewer points.
-A smaller model library than the kit's combined one would give that. The
-tests now load one generated from the kit's files, which sets up a small deck
-in 0.19 s against 5.0 s (farm-bench, median of 5 runs on one core), but
-signoff gives every deck it runs the kit's combined library, so the setups
-of its benches stay as measured here. With 8 challenges the `lowv_yield`
-figure (at most 10 % of bits flipped) allows no flip at all, so CI's figure
-is stricter than the release's. The full 40 by 64 evaluation at every
-corner runs outside CI before a release.
+The setups above were measured through the `.lib` line of `benches/header`,
+which makes ngspice read every section of the kit's combined library.
+signoff's own decks include the files of one section directly, as the
+headers of a CI run's `build/signoff` show. A deck of one device takes
+0.28 s that way against 4.5 s through `.lib` (farm-bench on one core, medians
+of 5 runs in one call). About 4 s of each setup above therefore does not
+occur in signoff's runs. The rest, the netlist's own setup, was not measured
+again. The tests now load a library generated from the kit's files with
+only the project's two devices, which takes 0.15 s for the same deck against
+0.19 s for signoff's form (medians of 7 runs in one call). With 8 challenges
+the `lowv_yield` figure (at most 10 % of bits flipped) allows no flip at all,
+so CI's figure is stricter than the release's. The full 40 by 64 evaluation
+at every corner runs outside CI before a release.
 
 The cold corners' points have since been tried (operating points report).
 With grounded gates they have no method, so those runs end at their first
