@@ -20,8 +20,31 @@ model that sizes the arrays are built so far.
     make check    # the tests, then the whole sign-off run
 
 `.ci/run` is what CI runs: it installs what is missing, then calls both
-commands and prints the open items. Five targets run outside CI and rewrite
-committed results.
+commands and prints the open items. `make check` prints the minutes of the
+tests and their five longest items. The times below were taken on a clean
+clone of commit 22c2305 with an empty HOME, on the 8 cores of the
+development machine and on two of them under `taskset -c 0,1`.
+
+| Step | 8 cores (min) | 2 cores (min) |
+|---|---|---|
+| `make` | 0.2 | 0.1 |
+| tests | 11.1 | 13.2 |
+| `signoff run` | 3.9 | 13.2 |
+| `.ci/run` in all | 15.2 | 26.6 |
+
+The tests load the kit's models from a library that `make` writes into
+`build/models/` with `benches/models/generate`. It holds the kit's tt, ss
+and ff sections with and without mismatch, every parameter statement that
+each section reads, and only the two devices that the project draws. ngspice
+reads every section of a library that a `.lib` line names, so a run through
+the kit's combined library spends about 5 s before its first analysis, and
+0.15 s through this one. `tests/test_models.py` holds it to the kit's library
+to every printed digit at each locked corner. `benches/run_deck` and
+`benches/header` use it when `SCAPUF_MODELS` names it, as in the tests, and
+the kit's library otherwise. signoff gives its own benches the files of one
+section of the kit's library.
+
+Five targets run outside CI and rewrite committed results.
 
 | Target | Writes | Time on 8 cores |
 |---|---|---|
@@ -36,7 +59,8 @@ The scripts that the reports name, `benches/mismatch/run`,
 `benches/sim_cost/load`, `benches/convergence/run`,
 `benches/convergence/corners` and `benches/footer_study/run`, also run
 outside CI. The tests run the convergence script at tt in both gate modes
-and at the cold corners.
+and at the cold corners. Its runs at the cold corners are the suite's five
+longest items, 6.7 of its 11.1 minutes on 8 cores and 7.5 of 13.2 on 2.
 
 ## Tools
 
