@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATE = ROOT / "benches" / "models" / "generate"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 GENERATED = Path(os.environ["SCAPUF_MODELS"])
 
 # the locked corners, then the mismatch sections at one of them each
@@ -54,14 +53,17 @@ def environment(library=None):
     return values
 
 
-def printed(folder, corner, library):
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(DECK)
+def run_deck(folder, deck_text, library, process, temperature="27", supply="1.8"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
     (folder / "empty.spice").write_text("* nothing\n")
-    process, temperature, supply = POINTS[corner]
-    run = subprocess.run([ROOT / "benches" / "run_deck", folder / "deck.sp", folder / "empty.spice", process,
-                          temperature, supply, folder / "run"], capture_output=True, text=True,
-                         env=environment(library))
+    return subprocess.run([ROOT / "benches" / "run_deck", folder / "deck.sp", folder / "empty.spice", process,
+                           temperature, supply, folder / "run"], capture_output=True, text=True,
+                          env=environment(library))
+
+
+def printed(folder, corner, library):
+    run = run_deck(folder, DECK, library, *POINTS[corner])
     assert run.returncode == 0, run.stdout + run.stderr
     lines = [line for line in run.stdout.splitlines() if " = " in line and line.split()[0][:2] in ("v(", "i(")]
     assert len(lines) == 1 + 2 * len(SIZES), run.stdout
@@ -150,25 +152,18 @@ def test_generator_fails_on_a_wrong_kit_path(tmp_path):
     assert run.returncode == 1 and "parameters.spice" in run.stderr
 
 
-def run_deck(tmp_path, deck_text, process, library):
-    (tmp_path / "deck.sp").write_text(deck_text)
-    (tmp_path / "empty.spice").write_text("* nothing\n")
-    return subprocess.run([ROOT / "benches" / "run_deck", tmp_path / "deck.sp", tmp_path / "empty.spice", process,
-                           "27", "1.8", tmp_path / "run"], capture_output=True, text=True, env=environment(library))
-
-
 def test_run_deck_names_a_device_that_the_generated_library_lacks(tmp_path):
     deck = "* lvt\nx1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\nvd d 0 0.1\nvg g 0 0.3\n.op\n.end\n"
-    run = run_deck(tmp_path, deck, "tt", GENERATED)
+    run = run_deck(tmp_path, deck, GENERATED, "tt")
     assert run.returncode == 2
     assert "defines no sky130_fd_pr__nfet_01v8_lvt" in run.stderr
 
 
 def test_run_deck_and_header_fail_on_a_missing_section_or_library(tmp_path):
     deck = "* plain\nx1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nvd d 0 0.1\nvg g 0 0.3\n.op\n.end\n"
-    run = run_deck(tmp_path, deck, "sf", GENERATED)
+    run = run_deck(tmp_path, deck, GENERATED, "sf")
     assert run.returncode == 2 and "has no section sf" in run.stderr
-    run = run_deck(tmp_path, deck, "tt", tmp_path / "nokit.lib.spice")
+    run = run_deck(tmp_path, deck, tmp_path / "nokit.lib.spice", "tt")
     assert run.returncode == 2 and "no model library" in run.stderr
 
     header = subprocess.run([ROOT / "benches" / "header", "sf", "27", "1.8"], capture_output=True, text=True,
