@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sca_puf.toml
-CELLS := sca_unit sca_footer sca_load sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen
+CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen
 
 # cells without devices, signed off inside the blocks that use them
 WIRES := sca_ring sca_taprow
@@ -17,7 +17,7 @@ KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MODEL_SECTIONS := tt ss ff tt_mm ss_mm ff_mm
 MODEL_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 
-.PHONY: all gds netlists models check test signoff study fit array-study tolerances matching-study clean
+.PHONY: all gds netlists models check test signoff study fit array-study tolerances rival-population bias-replica matching-study clean
 
 all: gds netlists models
 
@@ -73,12 +73,29 @@ fit:
 array-study:
 	benches/array_study/study
 
-# outside CI: the tolerance rule on the twin arrays with the chosen load
+# outside CI: the tolerance rule on the twin arrays with the chosen load, in
+# both gate modes
 tolerances:
 	@mkdir -p build/array_study
 	{ cat cells/sca_unit.spice; tclsh benches/array_study/twin.tcl $(LOAD_FINGERS) 6; } > build/array_study/twin_$(LOAD_FINGERS).spice
 	python3 -m scapuf.tolerance build/array_study/twin_$(LOAD_FINGERS).spice > benches/tolerances.spice.new
+	python3 -m scapuf.tolerance build/array_study/twin_$(LOAD_FINGERS).spice \
+		$$(grep -v '^#' benches/rival_reference.txt) > benches/tolerances_rival.spice.new
 	mv benches/tolerances.spice.new benches/tolerances.spice
+	mv benches/tolerances_rival.spice.new benches/tolerances_rival.spice
+
+# outside CI: the rival's ngspice population at three reference currents and
+# its hand-model comparison, about 15 minutes on 8 cores
+rival-population: all
+	benches/array_study/rival_population 5
+	{ echo "Written by make rival-population: benches/array_study/rival_population, then python3 -m scapuf.population rival."; echo; \
+	  python3 -m scapuf.population rival build/array_study/rival_population/netlist.spice build/extracted/sca_bias.spice \
+		benches/array_study/rival_population.txt benches/array_study/rival_population_delvto.txt; } > reports/array_study_rival_ngspice_table.md.new
+	mv reports/array_study_rival_ngspice_table.md.new reports/array_study_rival_ngspice_table.md
+
+# outside CI: the bias replica alone in ngspice against the hand model, about 5 minutes on 8 cores
+bias-replica:
+	studies/bias_replica/run 4
 
 # outside CI: pfet pair matching over gate area at the offset corners
 matching-study:

@@ -10,6 +10,10 @@
 * schematic's at the first committed challenge, since mismatch draws follow
 * device names, which extraction changes.
 *
+* The rival's points hold no alter of vg. benches/array/run solves them in a
+* run of their own, in which a reference current into sca_bias takes the
+* place of the vg source, under the rival's tolerances.
+*
 * Challenge highs come from the vdd source in the control block, so the deck
 * follows every corner's supply.
 
@@ -405,8 +409,7 @@ op
 echo "point grounded directed 0111011101110111"
 print v(outa) v(outb)
 
-* mode rival, vg 0.3 V
-alter vg dc = 0.3
+* mode rival, vg from sca_bias at the design current
 alter vc0 dc = high
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -426,7 +429,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1001101111110011"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = high
 alter vc2 dc = 0
@@ -446,7 +448,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0101101111111001"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -466,7 +467,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0000011110011001"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -486,7 +486,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0001110000001101"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = high
 alter vc2 dc = high
@@ -506,7 +505,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0111111101010001"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = 0
 alter vc2 dc = high
@@ -526,7 +524,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1010000101001011"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = high
 alter vc2 dc = high
@@ -546,7 +543,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1111000001010101"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = high
@@ -566,7 +562,6 @@ alter vc15 dc = 0
 op
 echo "point rival committed 0010001110101110"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = high
@@ -586,7 +581,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0010111000101101"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = high
 alter vc2 dc = high
@@ -606,7 +600,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1111001100011011"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = high
 alter vc2 dc = 0
@@ -626,7 +619,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0100011111010011"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -646,7 +638,6 @@ alter vc15 dc = 0
 op
 echo "point rival committed 1000011111010010"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -666,7 +657,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1001001111110111"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -686,7 +676,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 1000000110001001"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = high
 alter vc2 dc = high
@@ -706,7 +695,6 @@ alter vc15 dc = 0
 op
 echo "point rival committed 0110000110110010"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = high
@@ -726,7 +714,6 @@ alter vc15 dc = high
 op
 echo "point rival committed 0011010000000011"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = high
 alter vc1 dc = high
 alter vc2 dc = high
@@ -746,7 +733,6 @@ alter vc15 dc = high
 op
 echo "point rival directed 1111111111111111"
 print v(outa) v(outb)
-alter vg dc = 0.3
 alter vc0 dc = 0
 alter vc1 dc = high
 alter vc2 dc = high

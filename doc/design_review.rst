@@ -1,15 +1,16 @@
 Design review table
 ===================
 
-This table gives each finding of the design review (DR1 to DR11 and GR1 to
-GR5) and the first case of the second review of the plan (R2-1), with its fix
-and the test or run of this project that covers it. The project skeleton, the
-unit cell ``sca_unit`` with its ``leakage`` bench, the hand model with its
-fit, tolerance rule and array study, the operating-point runner with its
-convergence test, the array primitives with the guard ring check, and the
-comparator's pair primitives with the dummy check and the pfet matching run
-are built today, so most findings name a part that is not built yet. Severities are
-those that the design review gives.
+This table gives each finding of the design review (DR1 to DR11, GR1 to GR5
+and RB1 to RB5) and the first case of the second review of the plan (R2-1),
+with its fix and the test or run of this project that covers it. The project
+skeleton, the unit cell ``sca_unit`` with its ``leakage`` bench, the hand
+model with its fit, tolerance rule and array study, the operating-point
+runner with its convergence test, the array primitives with the guard ring
+check, the comparator's pair primitives with the dummy check and the pfet
+matching run, the twin arrays, and the gate-bias cell ``sca_bias`` with its
+kick bench are built today, so many findings name a part that is not built
+yet. Severities are those that the design review gives.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +188,7 @@ those that the design review gives.
        point, and with ``vg`` at 0.3 V some did.
      - A cold operating point is found another way and judged by the same
        convergence test: the end of a transient from a warm start, accepted
-       only when |dV/dt| times the remaining settling time is under 0.1 mV,
+       only when ``|dV/dt|`` times the remaining settling time is under 0.1 mV,
        or Newton from a ``.nodeset`` at the hand model's solution. The rival
        may use a single-segment switch and footer. Rows that no method
        measures are listed as unmeasured.
@@ -241,3 +242,59 @@ those that the design review gives.
        leaves 7.3 %.
      - The ``leakage_hand_top`` row, which holds the ladder within 20 % of
        the bench (0.75 % in the last run).
+   * - RB1
+     - High
+     - K single fingers fix the sum of K lognormal currents, so at ss, -40 C
+       a median array device carries 0.15 of the reference per finger at
+       K = 16, and the worst of 40 instances 0.02.
+     - The replica is 16 stacks of four, a replica of an array column, and
+       the design current is set for the median device at ss, -40 C with
+       the kit's mismatch on every device, replica included.
+     - ``tests/test_replica.py``, whose hand check holds the mean shift of
+       ``vg`` within 20 % of an ngspice Monte Carlo of 300 replicas at
+       ss, -40 C, and the bias replica table (16 stacks: worst of 40 at 0.56
+       of the ideal current in ngspice, 0.57 in the hand model). The rival's
+       population in the array study report runs the extracted cell at
+       every locked corner.
+   * - RB2
+     - High
+     - With 8 challenges per instance, at most 10 % of bits allows no flip,
+       so an instance with a 3 % flip rate fails with probability about 22 %.
+     - The load stays at 64 fingers, and no per-instance percentage is judged
+       on fewer than 16 challenges.
+     - Not built yet. The PUF benches carry the test that fails a row judged
+       on fewer than 16 challenges.
+   * - RB3
+     - Medium
+     - Twice the rival's 60 us, rounded up the 1, 2, 5 series, is 200 us,
+       against a budget of 100 us, and the grounded mode's 0.26 s gives 1 s.
+     - The budget carries the rule's values, 200 us and 1 s, restated from
+       the extracted settling bench, and the rival's energy budget of 10 pJ
+       includes the reference current.
+     - Not built yet. The settling bench commits the evaluation times and
+       the row that holds the rival's worst settling below half its time.
+   * - RB4
+     - Medium
+     - The loads' gate overlap couples the comparator's kick onto ``vg``,
+       and the reference current must restore it after the falling edge.
+     - The bias cell is sized so that ``vg`` recovers within a tenth of the
+       rival's evaluation time.
+     - The ``kick`` bench on the extracted arrays and ``sca_bias``, whose
+       rows ``kick_recovery`` (9 to 19 us after the falling edge) and
+       ``kick_hand_step`` (the step within 7.5 to 11.8 % of the hand
+       figure) hold at every locked corner. While the clock is high, ``vg``
+       follows the outputs back from the kick for 34 to 41 us, which the
+       stretch row ``kick_rise_recovery`` prints; the tile's settling run
+       with clock pulses at the maximum high time covers that case.
+   * - RB5
+     - Medium
+     - With grounded gates at -40 C the outputs move 1 mV or less in a
+       whole evaluation run, while a switch toggle injects 14 to 33 mV, so
+       the response follows the injection history.
+     - The ss_cold and ff_cold intra-class rows and the low-voltage yield are
+       expected misses in the grounded mode, with the evaluation-time
+       transient as their best figure, and the PUF benches count instances
+       whose responses do not depend on the challenge.
+     - Not built yet. The settling bench's cold transient, with its test of
+       each output's motion within 30 % of N I t / C plus the injected
+       charge over C, and the PUF benches.

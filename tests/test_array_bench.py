@@ -10,7 +10,8 @@ ARRAY = ROOT / "benches" / "array"
 DECK = ROOT / "benches" / "array.sp"
 CASES = ROOT / "tests" / "cases"
 FAKE = CASES / "array_fake_ngspice"
-CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("sca_unit", "sca_footer", "sca_load", "sca_twin_array")]
+CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("sca_unit", "sca_footer", "sca_load", "sca_twin_array",
+                                                                  "sca_bias")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 FIRST = "1001101111110011"
 ONES = "1111111111111111"
@@ -50,6 +51,21 @@ def deck(folder, labels):
 
 def committed(count, mode="grounded"):
     return [(mode, "committed", format(k + 1, "016b")) for k in range(count)]
+
+
+def test_results_of_each_mode_give_the_figures_of_one(tmp_path):
+    points = [point(*label, 0.1, 0.12) for label in committed(2)]
+    points += [point(*label, 0.2, 0.21 + 0.01 * k) for k, label in enumerate(committed(2, "rival"))]
+    path = deck(tmp_path, [" ".join(one[0].split()[1:]) for one in points])
+    whole = run("figures", path, result(tmp_path, "whole", points, "retried_points = 3"))
+    split = run("figures", path, result(tmp_path, "grounded", points[:2], "retried_points = 1"),
+                result(tmp_path, "rival", points[2:], "retried_points = 2"))
+    assert whole.returncode == 0 and split.returncode == 0, split.stderr
+    assert figures_of(split.stdout) == figures_of(whole.stdout)
+
+    # the results in the other order differ from the deck's
+    swapped = run("figures", path, tmp_path / "rival.out", tmp_path / "grounded.out")
+    assert swapped.returncode != 0
 
 
 def figures(folder, points, closing="retried_points = 0", schematic=None):
@@ -202,7 +218,9 @@ def test_select_takes_whole_points(count, modes, points):
     assert done.returncode == 0, done.stderr
     control = done.stdout.split(".control\n")[1]
     assert control.count("\nop\n") == points
-    assert control.count("alter ") == 17 * points
+    # the rival's points set the challenge bits only
+    grounded = points // len(modes) if "grounded" in modes else 0
+    assert control.count("alter ") == 17 * grounded + 16 * (points - grounded)
     assert all(line.strip() and line[0] != "*" for line in control.split(".endc")[0].splitlines())
     assert re.findall(r'^echo "point (\S+) ', control, re.MULTILINE) == \
         [mode for mode in modes for _ in range(points // len(modes))]
@@ -217,7 +235,8 @@ def test_select_fails_on_what_the_deck_lacks(arguments):
 
 # The stand-in block turns each challenge bit into a current of its own
 # weight, so outa reads the challenge back from the sources, and outb the
-# gate rail.
+# gate rail, which the rival's points leave at the vg source's 0 V in a deck
+# of both modes.
 STAND_IN = ".subckt sca_twin_array outa outb vg " + " ".join(f"c[{bit}]" for bit in range(16)) + " vdd vss\n" + "".join(
     f"g{bit} vss outa c[{bit}] vss {2 ** bit}\n" for bit in range(16)) + "routa outa vss 1\neoutb outb vss vg vss 1\n.ends\n"
 
@@ -238,7 +257,7 @@ def test_challenge_sources_follow_the_supply(vdd, tmp_path):
     assert len(labels) == len(outa) == len(outb) == 36
     for (mode, _kind, word), value, gate in zip(labels, outa, outb):
         assert value == pytest.approx(vdd * int(word[::-1], 2), rel=1e-9)
-        assert gate == pytest.approx(0 if mode == "grounded" else 0.3, abs=1e-12)
+        assert gate == pytest.approx(0, abs=1e-12)
 
 
 # starts: the hand model's solution under the netlist's names
@@ -256,10 +275,10 @@ def flat_netlist(path, leave_out=()):
     return path
 
 
-def starts(tmp_path, netlist, mode="grounded"):
+def starts(tmp_path, netlist, mode="grounded", gate=()):
     selected = tmp_path / "one.sp"
     selected.write_text(run("select", DECK, "1", mode).stdout)
-    return run("starts", selected, netlist, "tt", "1.8", tmp_path / "hand")
+    return run("starts", *gate, selected, netlist, "tt", "1.8", tmp_path / "hand")
 
 
 def start_values(text):
@@ -285,11 +304,23 @@ def test_starts_take_the_flat_names_of_an_extracted_block(tmp_path):
 def test_starts_take_the_names_of_the_schematic(tmp_path):
     netlist = tmp_path / "schematic.spice"
     netlist.write_text("".join(path.read_text() for path in CELLS))
-    done = starts(tmp_path, netlist, "rival")
+    done = starts(tmp_path, netlist, "rival", ("-gate", "bias:1e-9"))
     assert done.returncode == 0, done.stderr
     values = start_values(done.stdout)
     assert {"xtwin.xcella0_1.n1", "xtwin.xfooterb3.nand", "xtwin.a3_3"} <= set(values)
     assert not any("_n" in name for name in values)
+
+    # the hand model's replica puts vg near 0.41 V at 1 nA, tt
+    assert 0.38 < float(values["vg"]) < 0.44
+
+
+@pytest.mark.parametrize("gate", [(), ("-gate", "bias:1nA")])
+def test_rival_starts_without_a_readable_gate_fail(gate, tmp_path):
+    netlist = tmp_path / "schematic.spice"
+    netlist.write_text("".join(path.read_text() for path in CELLS))
+    done = starts(tmp_path, netlist, "rival", gate)
+    assert done.returncode != 0
+    assert "vg is not set" in done.stderr
 
 
 @pytest.mark.parametrize("missing", ["xfooterb3_n2", "xcella1_2_n5", "b0_3"])
@@ -327,20 +358,31 @@ def bench_labels():
     return re.findall(r'^echo "point (\S+) (\S+) ([01]{16})"$', DECK.read_text(), re.MULTILINE)
 
 
-def main_log(fallback_at=None):
+# one run per gate mode; outb grows by 1 mV a point over both
+def main_log(mode, fallback_at=None):
     lines = []
-    for number, (mode, kind, word) in enumerate(bench_labels(), 1):
+    labels = bench_labels()
+    for number, (each, kind, word) in enumerate(labels, 1):
+        if each != mode:
+            continue
+        first = next(k for k, label in enumerate(labels, 1) if label[0] == mode)
         outb = 0.13 + 0.001 * number
-        lines += section(number, mode, kind, word, outb=outb, fallback=number == fallback_at)
+        lines += section(number - first + 1, each, kind, word, outb=outb, fallback=number - first + 1 == fallback_at)
     return lines + ["solve: end"]
 
 
-def schematic_log(outa=0.12):
-    return section(1, "grounded", "committed", FIRST, outa, 0.131) + \
-        section(2, "rival", "committed", FIRST, outa, 0.132 + 0.018) + ["solve: end"]
+def main_logs(**changes):
+    logs = {"main_grounded_run": main_log("grounded"), "main_rival_run": main_log("rival")}
+    logs.update(changes)
+    return logs
 
 
-@pytest.mark.parametrize("corner", ["ss_cold", "ff_cold", "slow_hot"])
+def schematic_log(mode, outa=0.12):
+    outb = 0.131 if mode == "grounded" else 0.132 + 0.018
+    return section(1, mode, "committed", FIRST, outa, outb) + ["solve: end"]
+
+
+@pytest.mark.parametrize("corner", ["slow_hot", "ss_warm"])
 def test_corner_without_a_method_fails(corner, tmp_path):
     done = run("run", environment=environment(tmp_path, corner))
     assert done.returncode != 0
@@ -357,7 +399,7 @@ def test_header_that_hides_the_mismatch_fails(header, tmp_path):
 
 def test_sampled_run_prints_the_median(tmp_path):
     header = "* models\n.param MC_MM_SWITCH=1\n"
-    done = run("run", environment=environment(tmp_path, header=header, logs={"main_run": main_log()}))
+    done = run("run", environment=environment(tmp_path, header=header, logs=main_logs()))
     assert done.returncode == 0, done.stderr
     found = figures_of(done.stdout)
     assert set(found) == {f"{mode}_{name}" for mode in ("grounded", "rival")
@@ -367,8 +409,10 @@ def test_sampled_run_prints_the_median(tmp_path):
 
 
 def test_run_without_mismatch_compares_with_the_schematic(tmp_path):
-    logs = {"main_run": main_log(fallback_at=3), "main_retry_3": section(3, *bench_labels()[2]) + ["solve: end"],
-            "schematic_run": schematic_log(0.1242)}
+    logs = main_logs(main_grounded_run=main_log("grounded", fallback_at=3),
+                     main_grounded_retry_3=section(3, *bench_labels()[2]) + ["solve: end"],
+                     schematic_grounded_run=schematic_log("grounded", 0.1242),
+                     schematic_rival_run=schematic_log("rival", 0.1242))
     done = run("run", environment=environment(tmp_path, logs=logs))
     assert done.returncode == 0, done.stderr
     found = figures_of(done.stdout)
@@ -376,14 +420,15 @@ def test_run_without_mismatch_compares_with_the_schematic(tmp_path):
     assert found["rival_schematic_error_mv"] == pytest.approx(4.2)
     assert found["retried_points"] == 1
     assert "grounded_median_dv_mv" not in found
-    assert ".nodeset v(outa)=1.0000000000e-01" in (tmp_path / "run" / "main" / "retry_3.sp").read_text()
+    assert ".nodeset v(outa)=1.0000000000e-01" in (tmp_path / "run" / "main_grounded" / "retry_3.sp").read_text()
 
 
 @pytest.mark.parametrize("logs", [
-    {"main_run": main_log(fallback_at=3), "main_retry_3": section(3, *bench_labels()[2], fallback=True) + ["solve: end"]},
-    {"main_run": main_log()[:5] + ["Error: no such vector v(outa)"] + main_log()[5:]},
-    {"main_run": main_log()[:-9] + ["solve: end"]},
-    {"main_run": main_log(), "schematic_run": schematic_log()[:-1]},
+    main_logs(main_rival_run=main_log("rival", fallback_at=3),
+              main_rival_retry_3=section(3, *bench_labels()[20], fallback=True) + ["solve: end"]),
+    main_logs(main_grounded_run=main_log("grounded")[:5] + ["Error: no such vector v(outa)"] + main_log("grounded")[5:]),
+    main_logs(main_rival_run=main_log("rival")[:-9] + ["solve: end"]),
+    main_logs(schematic_grounded_run=schematic_log("grounded"), schematic_rival_run=schematic_log("rival")[:-1]),
 ])
 def test_failed_simulation_fails_the_run(logs, tmp_path):
     done = run("run", environment=environment(tmp_path, logs=logs))

@@ -120,6 +120,28 @@ def test_single_segment_rival_holds_at_ss_cold(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
 
 
+# the rival with vg fed by its design current into the schematic sca_bias
+BIAS = "bias:" + next(line for line in (ROOT / "benches" / "rival_reference.txt").read_text().splitlines()
+                      if not line.startswith("#"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "lowv"])
+def test_current_referenced_rival_holds(corner, tmp_path):
+    run = converge(tmp_path, corner, BIAS)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.count("start_move_mv") == 2
+    assert "gmin = 1e-15" in run.stdout
+
+
+# Listed miss: at ff, -40 C the rule's gmin and the second start agree to
+# 0.0001 mV, and the tenfold tighter gmin holds on the first challenge but
+# falls back on the second, from the hand model's start too.
+@pytest.mark.xfail(strict=True, reason="the tighter gmin falls back at ff, -40 C on one challenge")
+def test_current_referenced_rival_holds_at_ff_cold(tmp_path):
+    run = converge(tmp_path, "ff_cold", BIAS)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
 CORNERS_SCRIPT = ROOT / "benches" / "convergence" / "corners"
 
 

@@ -12,7 +12,6 @@ if {[llength $committed] != 16} {
 
 # all ones, and one zero per column
 set directed {1111111111111111 0111011101110111}
-set modes {grounded 0 rival 0.3}
 
 puts "* array: outputs of sca_twin_array at fixed challenges in both gate modes"
 puts "* Written by benches/array/deck.tcl from benches/challenges.txt, so edit that"
@@ -25,6 +24,10 @@ puts "* with mismatch adds the median |dV| of the 16 committed challenges. The r
 puts "* without it adds instead the largest difference of either output from the"
 puts "* schematic's at the first committed challenge, since mismatch draws follow"
 puts "* device names, which extraction changes."
+puts "*"
+puts "* The rival's points hold no alter of vg. benches/array/run solves them in a"
+puts "* run of their own, in which a reference current into sca_bias takes the"
+puts "* place of the vg source, under the rival's tolerances."
 puts "*"
 puts "* Challenge highs come from the vdd source in the control block, so the deck"
 puts "* follows every corner's supply."
@@ -47,12 +50,18 @@ puts "* Newton's own iterations before gmin stepping, 100 by default. With that"
 puts "* the extracted block at tt without mismatch fell back at two challenges,"
 puts "* one of them from every start but the schematic's solution."
 puts "option itl1=400"
-foreach {mode gate} $modes {
+foreach mode {grounded rival} {
     puts ""
-    puts "* mode $mode, vg $gate V"
+    if {$mode eq "grounded"} {
+        puts "* mode grounded, vg 0 V"
+    } else {
+        puts "* mode rival, vg from sca_bias at the design current"
+    }
     foreach kind {committed directed} {
         foreach word [set $kind] {
-            puts "alter vg dc = $gate"
+            if {$mode eq "grounded"} {
+                puts "alter vg dc = 0"
+            }
             for {set bit 0} {$bit < 16} {incr bit} {
                 puts "alter vc$bit dc = [expr {[string index $word $bit] ? "high" : 0}]"
             }

@@ -1,6 +1,8 @@
 # Writes a deck that solves the operating point of the schematic twin arrays
 # at a run of the committed challenges, printing both outputs after each.
-# The netlist of twin.tcl and the unit cell are included by the runner.
+# The netlist of twin.tcl and the unit cell are included by the runner. VG
+# is a voltage, or bias:AMPERES for a reference current into sca_bias, whose
+# schematic the runner then includes too.
 # Usage: tclsh deck.tcl VDD VG FIRST COUNT
 
 if {$argc != 4} {
@@ -17,9 +19,20 @@ if {[llength $chosen] != $count} {
     exit 2
 }
 
-puts "* twin arrays at challenges $first to [expr {$first + $count - 1}], vg $vg V"
-puts "vdd vdd 0 $vdd"
-puts "vg vg 0 $vg"
+if {[regexp {^bias:(\S+)$} $vg -> reference]} {
+    if {!([string is double -strict $reference] && $reference > 0)} {
+        puts stderr "deck.tcl: the reference current $reference is not a positive number"
+        exit 2
+    }
+    puts "* twin arrays at challenges $first to [expr {$first + $count - 1}], vg from sca_bias at $reference A"
+    puts "vdd vdd 0 $vdd"
+    puts "iref 0 vg $reference"
+    puts "xbias vg 0 sca_bias"
+} else {
+    puts "* twin arrays at challenges $first to [expr {$first + $count - 1}], vg $vg V"
+    puts "vdd vdd 0 $vdd"
+    puts "vg vg 0 $vg"
+}
 set ports {vdd vg outa outb}
 for {set bit 0} {$bit < 16} {incr bit} {
     puts "vc$bit c$bit 0 0"

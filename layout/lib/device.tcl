@@ -191,6 +191,29 @@ proc sca::strip {type x0 y0 width sections {region 0}} {
 
 # Length of the region between two gates of the given length at which each
 # gate can carry a poly contact in one row, the pads a poly space apart
+# Rows of equal n strips from y = 0 up, with room for one local-interconnect
+# bar below the first row and between every two rows. Returns the strips and
+# the bars' low and high y, bar j below row j and the last above the top row.
+proc sca::strip_rows {rows width sections} {
+    variable rule
+    set strips {}
+    set bars {}
+    set y0 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set strip [sca::strip n 0 $y0 $width $sections]
+        lappend strips $strip
+        lassign [dict get $strip li_y] li_low li_high
+        if {$row == 0} {
+            lappend bars [list [expr {$li_low - $rule(li_space) - $rule(li_width)}] [expr {$li_low - $rule(li_space)}]]
+        }
+        set bar_low [expr {$li_high + $rule(li_space)}]
+        set bar_high [expr {$bar_low + $rule(li_width)}]
+        lappend bars [list $bar_low $bar_high]
+        set y0 [expr {max($bar_high + $rule(li_space) - ($li_low - $y0), [dict get $strip y1] + $rule(diff_space))}]
+    }
+    return [list $strips $bars]
+}
+
 proc sca::contact_row_region {length} {
     variable rule
     set pad [expr {$rule(licon_size) + 2 * $rule(licon_poly_side)}]

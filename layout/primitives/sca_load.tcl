@@ -30,22 +30,7 @@ load $cell
 # Bar j lies below row j; row j has vdd below it when j is even.
 set li_space $sca::rule(li_space)
 set li_width $sca::rule(li_width)
-set strips {}
-set bars {}
-set y0 0
-for {set row 0} {$row < $rows} {incr row} {
-    set strip [sca::strip n 0 $y0 $finger_width $sections]
-    lappend strips $strip
-    lassign [dict get $strip li_y] li_low li_high
-    if {$row == 0} {
-        lappend bars [list [expr {$li_low - $li_space - $li_width}] [expr {$li_low - $li_space}]]
-    }
-    set bar_low [expr {$li_high + $li_space}]
-    set bar_high [expr {$bar_low + $li_width}]
-    lappend bars [list $bar_low $bar_high]
-    set y0 [expr {max($bar_high + $li_space - ($li_low - $y0),
-                      [dict get $strip y1] + $sca::rule(diff_space))}]
-}
+lassign [sca::strip_rows $rows $finger_width $sections] strips bars
 set first [lindex $strips 0]
 set last [lindex $strips end]
 set x1 [dict get $first x1]

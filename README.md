@@ -11,8 +11,8 @@ Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
 common-centroid pairs, latch pairs and regenerative stage, the twin arrays,
-the guard ring and dummy gate checks, the pfet matching run and the hand
-model that sizes the arrays are built so far.
+the gate-bias cell of the rival, the guard ring and dummy gate checks, the
+pfet matching run and the hand model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -44,22 +44,25 @@ to every printed digit at each locked corner. `benches/run_deck` and
 the kit's library otherwise. signoff gives its own benches the files of one
 section of the kit's library.
 
-Five targets run outside CI and rewrite committed results.
+Seven targets run outside CI and rewrite committed results.
 
 | Target | Writes | Time on 8 cores |
 |---|---|---|
 | `make study` | the switch sizing table | about 7 minutes |
 | `make fit` | the device sweeps and the hand model's parameters | under a minute |
 | `make array-study` | the array study tables for both gate modes | about 40 minutes |
-| `make tolerances` | `benches/tolerances.spice` for the chosen load | about 2 minutes |
+| `make tolerances` | `benches/tolerances.spice` for the chosen load, and `benches/tolerances_rival.spice` for the rival at its design current | about 3 minutes |
+| `make rival-population` | the rival's ngspice population at three reference currents and its table beside the hand model | about 15 minutes on 5 jobs |
+| `make bias-replica` | the bias replica table, ngspice against the hand model | about 5 minutes on 4 jobs |
 | `make matching-study` | the pfet matching table with its Pelgrom fit | about 10 minutes on 4 jobs |
 
 The scripts that the reports name, `benches/mismatch/run`,
-`benches/array_study/population`, `benches/sim_cost/run`,
-`benches/sim_cost/load`, `benches/convergence/run`,
+`benches/array_study/population`, `benches/array_study/rival_population`,
+`benches/sim_cost/run`, `benches/sim_cost/load`, `benches/convergence/run`,
 `benches/convergence/corners` and `benches/footer_study/run`, also run
 outside CI. The tests run the convergence script at tt in both gate modes
-and at the cold corners. Its runs at the cold corners are the suite's five
+and at the cold corners, with `vg` at 0.3 V and with the rival's design
+current into `sca_bias`. Its runs at the cold corners are the suite's five
 longest items, 6.7 of its 11.1 minutes on 8 cores and 7.5 of 13.2 on 2.
 
 ## Tools
@@ -354,33 +357,113 @@ both rings.
 
 The `array` bench (`benches/array/run`, the deck `benches/array.sp`) solves
 both outputs of the extracted block at the first 16 committed challenges, the
-all-ones challenge and a challenge with one zero per column, with `vg` at 0
-and at 0.3 V, through `benches/solve`. Rows of our own hold every output
-inside the comparator's planned input range of 0 to 0.5 V over 16 mismatch
-samples at tt, ss_hot and ff_hot, where the operating point holds in both
-gate modes. In the run without mismatch the schematic is solved at the first
-committed challenge as a second simulation and must agree within 5 mV. The
-figures below are from signoff run of this change, over the 16 samples, and
-the median |dV| is the median over the instances of each instance's median
-over the committed challenges.
+all-ones challenge and a challenge with one zero per column, through
+`benches/solve`, in one run for each gate mode. With grounded gates `vg` is
+0 V. In the rival's run a reference current at the design current into the
+extracted `sca_bias` takes the place of the `vg` source, under the rival's
+tolerances. Rows of our own hold every output inside the comparator's
+planned input range of 0 to 0.5 V over 16 mismatch samples, with grounded
+gates at tt, ss_hot and ff_hot, where their operating point holds, and for
+the rival at every locked corner. In the run without mismatch the schematic
+is solved at the first committed challenge as a second simulation and must
+agree within 5 mV. The figures below are from signoff run of this change,
+over the 16 samples, and the median |dV| is the median over the instances of
+each instance's median over the committed challenges.
 
 | Corner | `vg` | Outputs (mV) | Median \|dV\| (mV) | Schematic (mV) |
 |---|---|---|---|---|
 | tt | 0 | 73.7 to 182.1 | 11.0 | 0.018 |
 | ss_hot | 0 | 4.3 to 39.3 | 3.9 | 0.000 |
 | ff_hot | 0 | 108.7 to 199.0 | 9.0 | 0.000 |
-| tt | 0.3 V | 70.3 to 397.3 | 30.2 | 0.000 |
-| ss_hot | 0.3 V | 70.3 to 227.0 | 21.5 | 0.000 |
-| ff_hot | 0.3 V | 116.1 to 397.2 | 29.1 | 0.000 |
+| tt | 1 nA | 84.9 to 459.4 | 27.0 | 0.000 |
+| tt_low | 1 nA | 83.3 to 456.1 | 26.8 | 0.000 |
+| ss_cold | 1 nA | 71.7 to 386.0 | 26.1 | 0.000 |
+| ss_hot | 1 nA | 84.8 to 310.8 | 26.6 | 0.000 |
+| ff_cold | 1 nA | 82.2 to 437.6 | 25.5 | 0.000 |
+| ff_hot | 1 nA | 119.5 to 366.4 | 28.1 | 0.000 |
+| lowv | 1 nA | 70.6 to 384.0 | 26.1 | 0.000 |
 
 The median |dV| falls short of the budget of 25 mV, five times the
-comparator's 5 mV design offset, in 43 of the 48 samples with grounded gates
-and in 19 of 48 with `vg` at 0.3 V, as the array study predicted, and stretch
-rows print it. At ss_cold no method holds in either gate mode, and at
-lowv the footers' NANDs keep the rival's transient from settling on the block
-(operating points report), so both corners are listed misses of the bench.
-The deck raises ngspice's Newton iteration limit to 400, since with the
-default of 100 the extracted block fell back at two challenges at tt.
+comparator's 5 mV design offset, in 43 of the 48 samples with grounded gates,
+as the array study predicted. For the rival the median over the instances
+meets it at every corner, while 7 or 8 of the 16 instances fall short, since
+each instance's median over 16 challenges spreads widely about the
+population's. Stretch rows print it. With grounded gates no method holds at
+ss_cold, ff_cold or lowv (operating points report). The deck raises
+ngspice's Newton iteration limit to 400, since with the default of 100 the
+extracted block fell back at two challenges at tt.
+
+## Bias cell
+
+`sca_bias` sets the rival's gate rail from a reference current. It is 16
+diode-connected stacks of four nfet_01v8 at W 0.42 um and L 0.15 um, each a
+replica of an array column without its switches: every gate and the top
+drain on `vg`, the bottom source on `vss`. The cell is drawn as four strips
+of four stacks, in which neighbouring stacks share a contacted `vss` or `vg`
+region and a stack's three inner nodes are uncontacted diffusion. Every
+strip begins and ends with a dummy whose gate and both terminals are on
+`vss`. The cell carries its own substrate tap, holds 64 active devices and
+8 dummies, and measures 34.0 um2 in signoff run of this change. The
+generator's parameters are the stack count, the stack height (1 or 4) and
+the stacks per strip.
+
+| Port | Function |
+|---|---|
+| `vg` | gate rail, fed by the reference current |
+| `vss` | sources, dummies and substrate |
+
+Stacks rather than single fingers keep the replica's own mismatch from
+setting `vg` (design review RB1). In the bias replica table
+(`make bias-replica`, 200 ngspice replicas per row at 1 nA against the hand
+model of `scapuf.replica`), 16 single fingers leave the median array device
+at 0.16 of the current of a mismatch-free replica at ss, -40 C and the worst
+of 40 instances at 0.021, while 16 stacks of four give 1.5 and 0.56, with a
+sigma of `vg` of 10.4 mV. `tests/test_replica.py` holds the mean shift of
+`vg` against a mismatch-free replica within 20 % of the hand model, from 300
+ngspice replicas of the schematic at ss, -40 C. `tests/test_bias.py` builds
+the generator at 4 and 16 stacks of both heights and checks the extracted
+devices, their series chains and DRC. The project's dummy gate check refuses
+the stacked cell, since it takes the gap inside a stack, 0.21 um, for the
+pitch that a dummy must keep, and it is not run on this cell.
+
+The design current is 1 nA, the single value in
+`benches/rival_reference.txt` that the benches and tests read, and the array
+study report gives the choice. Over the 12 instances of the rival's
+population, `vg` has a median of 0.258 V at ff, 85 C and 0.595 V at
+ss, -40 C, with a sigma of 8.8 to 10.7 mV. The reference costs 0.36 pJ over
+the planned evaluation time of 200 us at 1.8 V, to be counted in the energy
+per bit.
+
+The `kick` bench (`benches/kick/run`) kicks both outputs of the extracted
+arrays by 0.6 V through 30 fF each, the comparator's planned input
+capacitance, with `sca_bias` at the design current, holds the kick for
+200 us and lets it fall. It prints the step of `vg` at each edge, the time
+after each edge until `vg` stays within 1 mV of its value before the edge,
+and a hand figure of the step: the output swing of the capacitive divider
+at the outputs, times the capacitance between the outputs and `vg`, over
+all the capacitance on `vg`, from the device capacitances at the operating
+point and the extracted wiring. At tt that is 22.8 fF over 115.3 fF.
+
+The figures below are from signoff run of this change, on the first
+committed challenge without mismatch.
+
+| Corner | `vg` (mV) | Hand step (mV) | Rising step (mV) | Falling step (mV) | Recovery after the fall (us) | After the rise (us) |
+|---|---|---|---|---|---|---|
+| tt | 404.1 | 59.0 | 53.4 | 54.9 | 14.8 | 40.2 |
+| tt_low | 404.1 | 59.1 | 53.7 | 55.2 | 14.8 | 40.3 |
+| ss_cold | 584.5 | 57.0 | 51.2 | 55.2 | 9.0 | 34.7 |
+| ss_hot | 407.5 | 56.4 | 52.2 | 53.6 | 15.8 | 40.9 |
+| ff_cold | 455.4 | 61.5 | 54.3 | 56.5 | 11.0 | 33.9 |
+| ff_hot | 248.2 | 60.8 | 55.2 | 55.6 | 18.6 | 40.7 |
+| lowv | 584.5 | 57.0 | 51.6 | 55.6 | 9.0 | 34.8 |
+
+A row holds the recovery after the falling edge to 20 us, a tenth of the
+rival's planned evaluation time, and another holds the hand figure within
+20 % of the simulated step. After the rising edge `vg` follows the outputs
+back from the kick through the same coupling, which takes 34 to 41 us on
+this challenge. That time falls inside the comparator's clock-high time, so
+a stretch row prints it, and the tile's settling run with clock pulses at the
+maximum high time covers it.
 
 ## Guard ring check
 
@@ -467,13 +550,16 @@ run `benches/no_fallback` after each run, so no figure of ours comes from a
 fallback. `benches/header` writes the header that signoff gives a deck.
 
 The operating points hold at the warm corners in both gate modes. With
-grounded gates no method gives a cold operating point yet. The rival holds
-by the transient method at ss, -40 C and ff, -40 C, and with a
-single-segment switch by Newton at ff, -40 C and at the low supply. At the
-low supply the six-segment rival's transient settles in 10,000 s but drifts
-in the convergence test's transient of twice that length. The cold verdicts
-change with the hand model's start, and the operating points report gives
-the methods, the runs and the convergence test of each corner.
+grounded gates no method gives a cold operating point yet. The rival, with
+`vg` fed by its design current into `sca_bias`, carries nanoamperes, and the
+tolerance rule gives it a gmin of 1e-15 S at every temperature in
+`benches/tolerances_rival.spice`, which a rival deck includes after the
+project's file. Its operating point then holds the convergence test at tt,
+ss, -40 C and the low supply, moving the outputs by 0.0014 mV at most. At
+ff, -40 C the rule's gmin and the second start agree within 0.0001 mV, but
+the tenfold tighter gmin falls back on the second challenge, a listed miss
+(`benches/convergence/run` with `bias:1e-9`). The operating points report
+gives the methods and runs of the grounded gates and of `vg` fixed at 0.3 V.
 
 ## Folders
 
@@ -484,7 +570,7 @@ the methods, the runs and the convergence test of each corner.
 | `layout/primitives/`, `layout/blocks/` | one generator per cell |
 | `layout/check/` | layout checks of our own |
 | `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
-| `studies/` | the pfet matching study |
+| `studies/` | the pfet matching study and the bias replica study |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests, own cases, fault patches |

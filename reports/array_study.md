@@ -174,3 +174,72 @@ a tighter gmin and a second start (device fit report). With grounded gates
 those are two parallel cases only. The others carry a gate rail at 0.25 to
 0.35 V.
 
+
+## The rival on ngspice
+
+The rival's `vg` comes from a reference current into the gate-bias cell
+`sca_bias`, 16 diode-connected stacks of four minimum devices (README, Bias
+cell). `benches/array_study/rival_population` solves the study's twin arrays
+of 64 fingers and six-segment switches with the extracted `sca_bias` on
+`vg`, for the 12 instances and 16 challenges of the grounded population
+above, at every locked corner and at the 1.8 V, 27 C reference of each
+process, with the reference at 0.1, 1 and 3 nA. Each run carries the gmin
+that `scapuf.tolerance` gives the rival at its reference (1e-15 S at every
+temperature at 1 and 3 nA, and 1e-16 S at 0.1 nA below 85 C). The data files
+`rival_population.txt` and `rival_population_delvto.txt` in
+`benches/array_study/` hold the outputs, `vg` and every device's `delvto`,
+and `python3 -m scapuf.population rival` solves the same instances with the
+hand model, the replica's `vg` included. `make rival-population` runs both
+and writes the table `array_study_rival_ngspice_table.md` in this folder.
+The three references put the median device near 0.1, 1 and 3 nA at
+ss, -40 C, since a replica of 16 stacks carries about what one device
+carries at the same `vg` there (hand model, `scapuf.replica`).
+
+The main figures at the design current of 1 nA, from that table:
+
+| Corner | `vg` median (range), ngspice (V) | Hand model (V) | Median \|dV\|, ngspice (mV) | Hand model (mV) | Flips mean (worst), ngspice | Hand model |
+|---|---|---|---|---|---|---|
+| tt | 0.415 (0.401 to 0.438) | 0.414 | 29.2 | 29.6 | 0 % (0 %) | 0 % (0 %) |
+| tt_low | 0.415 (0.401 to 0.438) | 0.414 | 29.1 | 29.4 | 0 % (0 %) | 0 % (0 %) |
+| ss_cold | 0.595 (0.573 to 0.618) | 0.591 | 28.9 | 29.7 | 3.1 % (12.5 %) | 4.7 % (12.5 %) |
+| ss_hot | 0.418 (0.406 to 0.441) | 0.417 | 27.3 | 27.3 | 1.6 % (12.5 %) | 1.6 % (12.5 %) |
+| ff_cold | 0.466 (0.447 to 0.488) | 0.464 | 30.3 | 31.0 | 2.6 % (12.5 %) | 2.6 % (12.5 %) |
+| ff_hot | 0.258 (0.249 to 0.281) | 0.258 | 26.8 | 26.7 | 1.0 % (6.2 %) | 1.6 % (6.2 %) |
+| lowv | 0.595 (0.573 to 0.618) | 0.591 | 28.8 | 29.6 | 3.1 % (12.5 %) | 4.7 % (12.5 %) |
+
+The sigma of `vg` over the 12 instances is 8.8 to 10.7 mV in ngspice at
+1 nA. The hand model follows ngspice closely: on every instance and
+condition `vg` agrees within 10.5 mV (6.3 mV at 1 nA), and dV has the
+model's sign at 88 % of an instance's points at worst. The comparison fails
+below 75 % or beyond 20 mV, and a test swaps one instance's outputs to show
+that it does. One instance of the 12 flips 2 of its 16 bits (12.5 %) at
+ss_cold, lowv, ss_hot and ff_cold, so at 16 challenges the low-voltage row
+would lose it, as the exploration's 47 of 50 before any comparator offset
+suggested.
+
+The three references compare as follows.
+
+| Figure | 0.1 nA | 1 nA | 3 nA |
+|---|---|---|---|
+| Median \|dV\| over the corners (mV) | 22.6 to 29.6 | 26.8 to 30.3 | 27.1 to 29.9 |
+| Flips, mean at worst corner | 3.6 % | 3.1 % | 3.6 % |
+| Operating points | 186 of the 192 at ff_cold fall back at the rule's gmin of 1e-16 S | all solved | all solved |
+| Reference over 200 us at 1.8 V | 0.04 pJ | 0.36 pJ | 1.1 pJ |
+
+The design current is 1 nA, the value in `benches/rival_reference.txt`. At
+0.1 nA the median |dV| drops below the budget of 25 mV at ss_hot and ff_hot,
+the cold operating points fall back at ff_cold, and in exploration the
+worst instance needed 5.5 ms to settle at ss, -40 C, far over the rival's
+planned evaluation time of 200 us. At 3 nA the flips and the median |dV| are
+no better than at 1 nA, while the reference and the arrays' own current, which
+scales with it, triple the energy that the energy row will pay over the
+evaluation time. At 1 nA the kick on `vg` recovers within 9 to 19 us after
+the comparator's falling edge at every corner, inside the 20 us that the
+`kick_recovery` row allows (signoff run of this change). The rail's time
+constant is its capacitance times n Ut over the reference, so by hand 0.1 nA
+would take ten times as long, and it was not run. The low-voltage condition
+is the same at all three references.
+
+At 0.1 nA and ff_cold the few points that ngspice solved hold too little of
+the population for their flips and median |dV| to mean anything, and the
+table prints them only with the count of points left out.

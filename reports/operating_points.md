@@ -253,3 +253,30 @@ with sources or resistors in place of the NAND, kept no script. The array bench
 therefore measures the block at tt, ss_hot and ff_hot, where the operating
 point holds in both gate modes, and lowv is a listed miss of the block in
 both modes, as ss_cold is.
+
+## The current-referenced rival
+
+With `vg` fed by a reference current into `sca_bias`, the rival's devices
+carry nanoamperes at every corner, and the tolerance rule gives it a gmin of
+1e-15 S at every temperature at the design current of 1 nA (bounds of 1.6e-15
+to 4.9e-15 S, `benches/tolerances_rival.spice`). Under that file the
+operating points of the six-segment rival converge by Newton at every
+corner, and the fixed 0.3 V rival's transient method and its hours at
+ff_cold are no longer needed. `benches/convergence/run` with `bias:1e-9` on
+the study's schematic with the schematic `sca_bias` gave, on its two
+challenges:
+
+| Corner | Tighter gmin, largest move (mV) | Second start, largest move (mV) | Verdict |
+|---|---|---|---|
+| tt | 0.0005 | 0.0014 | holds |
+| ss_cold | 0.0002 | 0.0000 | holds |
+| lowv | 0.0002 | 0.0000 | holds |
+| ff_cold | 0.0003 on the first challenge, a fallback on the second | 0.0000 | fails |
+
+At ff_cold the tenfold tighter gmin of 1e-16 S falls back on the second
+challenge, from the hand model's start and with Newton's limit raised to 400
+iterations (run by hand), while the rule's gmin and the second start agree
+within 0.0001 mV. The test keeps it as a listed miss. On the extracted
+block the array bench now measures the rival at every locked corner, and a
+point of the rival took 0.4 s at ss_cold (benches/array/run by hand, 18
+points in 6.6 s).
