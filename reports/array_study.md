@@ -184,8 +184,9 @@ of 64 fingers and six-segment switches with the extracted `sca_bias` on
 `vg`, for the 12 instances and 16 challenges of the grounded population
 above, at every locked corner and at the 1.8 V, 27 C reference of each
 process, with the reference at 0.1, 1 and 3 nA. Each run carries the gmin
-that `scapuf.tolerance` gives the rival at its reference (1e-15 S at every
-temperature at 1 and 3 nA, and 1e-16 S at 0.1 nA below 85 C). The data files
+that `scapuf.tolerance` gives the rival at its reference, 1e-15 S at every
+temperature at 1 nA, 1e-16 S below 85 C at 0.1 nA, and 1e-14 S at 85 C at
+3 nA, with 1e-15 S at the other corners. The data files
 `rival_population.txt` and `rival_population_delvto.txt` in
 `benches/array_study/` hold the outputs, `vg` and every device's `delvto`,
 and `python3 -m scapuf.population rival` solves the same instances with the
