@@ -21,16 +21,18 @@ pfet matching run and the hand model that sizes the arrays are built so far.
 
 `.ci/run` is what CI runs: it installs what is missing, then calls both
 commands and prints the open items. `make check` prints the minutes of the
-tests and their five longest items. The times below were taken on a clean
-clone of commit 22c2305 with an empty HOME, on the 8 cores of the
-development machine and on two of them under `taskset -c 0,1`.
+tests and their five longest items. The times below were taken on clean
+clones with an empty HOME, on the 8 cores of the development machine and on
+two of them under `taskset -c 0,1`. The 8-core column is from commit
+3f534de, which added the rival's benches, and the 2-core column from commit
+22c2305, before them, and it was not measured again.
 
 | Step | 8 cores (min) | 2 cores (min) |
 |---|---|---|
 | `make` | 0.2 | 0.1 |
-| tests | 11.1 | 13.2 |
-| `signoff run` | 3.9 | 13.2 |
-| `.ci/run` in all | 15.2 | 26.6 |
+| tests | 14.9 | 13.2 |
+| `signoff run` | 5.4 | 13.2 |
+| `.ci/run` in all | 20.5 | 26.6 |
 
 The tests load the kit's models from a library that `make` writes into
 `build/models/` with `benches/models/generate`. It holds the kit's tt, ss
@@ -63,7 +65,8 @@ The scripts that the reports name, `benches/mismatch/run`,
 outside CI. The tests run the convergence script at tt in both gate modes
 and at the cold corners, with `vg` at 0.3 V and with the rival's design
 current into `sca_bias`. Its runs at the cold corners are the suite's five
-longest items, 6.7 of its 11.1 minutes on 8 cores and 7.5 of 13.2 on 2.
+longest items, measured at 6.7 of its 11.1 minutes on 8 cores and 7.5
+of 13.2 on 2 before the rival's cases were added.
 
 ## Tools
 
