@@ -8,8 +8,8 @@ skeleton, the unit cell ``sca_unit`` with its ``leakage`` bench, the hand
 model with its fit, tolerance rule and array study, the operating-point
 runner with its convergence test, the array primitives with the guard ring
 check, the comparator's pair primitives with the dummy check and the pfet
-matching run, the twin arrays, and the gate-bias cell ``sca_bias`` with its
-kick bench are built today, so many findings name a part that is not built
+matching run, the twin arrays, the gate-bias cell ``sca_bias`` with its
+kick bench, and the settling bench with the evaluation times are built today, so many findings name a part that is not built
 yet. Severities are those that the design review gives.
 
 .. list-table::
@@ -271,8 +271,15 @@ yet. Severities are those that the design review gives.
      - The budget carries the rule's values, 200 us and 1 s, restated from
        the extracted settling bench, and the rival's energy budget of 10 pJ
        includes the reference current.
-     - Not built yet. The settling bench commits the evaluation times and
-       the row that holds the rival's worst settling below half its time.
+     - The ``settling`` bench on the extracted arrays, ``sca_bias`` and the
+       input pair. Its worst settling, 333.8 us in the rival at ss_cold on 4
+       mismatch samples and 692.9 ms with grounded gates at tt, set the
+       evaluation times of 1 ms and 2 s in
+       ``benches/evaluation_times.txt``, twice the plan's budget. The rows
+       ``settling_rival`` (every corner) and ``settling_grounded`` (tt,
+       tt_low, ss_hot, ff_hot) hold the worst settling below half of them.
+       The all-ones challenge, with every footer off, is left out and
+       printed by a stretch row. The energy budget is not measured yet.
    * - RB4
      - Medium
      - The loads' gate overlap couples the comparator's kick onto ``vg``,
@@ -295,6 +302,10 @@ yet. Severities are those that the design review gives.
        expected misses in the grounded mode, with the evaluation-time
        transient as their best figure, and the PUF benches count instances
        whose responses do not depend on the challenge.
-     - Not built yet. The settling bench's cold transient, with its test of
-       each output's motion within 30 % of N I t / C plus the injected
-       charge over C, and the PUF benches.
+     - The settling bench's evaluation-time transient from power-up at
+       ss_cold, ff_cold and lowv, with 4 instances of 8 challenges: mean
+       flips against the 27 C reference of 65.6, 31.3 and 71.9 %, the first
+       recorded attempt. Its test of each output's motion misses: the hand
+       figure is 49 to 69 % above the motion, since the outputs also fall
+       between the edges, a listed miss in the stretch row
+       ``settling_cold_motion``. The PUF benches are not built yet.

@@ -292,7 +292,9 @@ class Network:
         channels, junctions = self._stamps(corner)
         limit = 2 * thermal_voltage(corner.temperature)
         for _ in range(iterations):
-            residual, jacobian = self._system(corner, channels, junctions, shifts, voltage)
+            residual, magnitude, jacobian = self._currents(corner, channels, junctions, shifts, voltage)
+            # each row relative to the node's own current, which spans twenty decades
+            residual, jacobian = residual / magnitude, jacobian / magnitude[..., None]
             step = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0], -limit, limit)
             voltage = voltage + step
             # the residual floor is set by rounding where junctions carry most of a node's current
@@ -332,7 +334,21 @@ class Network:
                     total[2] += 1
         return channels, junctions
 
-    def _system(self, corner, channels, junctions, shifts, voltage):
+    def linearise(self, corner, voltage, shifts=None):
+        """Currents leaving each free node, in A, and their Jacobian in A/V,
+        at free-node voltages of a batch of instances."""
+        voltage = np.atleast_2d(np.asarray(voltage, dtype=float))
+        batch, size = voltage.shape
+        if size != len(self.free):
+            raise ValueError(f"{size} voltages for {len(self.free)} free nodes")
+        shifts = np.zeros((batch, len(self.devices))) if shifts is None else np.atleast_2d(shifts)
+        channels, junctions = self._stamps(corner)
+        residual, _, jacobian = self._currents(corner, channels, junctions, shifts, voltage)
+        return residual, jacobian
+
+    def _currents(self, corner, channels, junctions, shifts, voltage):
+        """Currents leaving each free node, their summed magnitude and
+        their Jacobian, unscaled."""
         batch, size = voltage.shape
         residual = np.zeros((batch, size))
         magnitude = np.full((batch, size), 1e-300)
@@ -360,9 +376,7 @@ class Network:
             residual[:, index] += current
             magnitude[:, index] += np.abs(current)
             jacobian[:, index, index] += slope
-
-        # each row relative to the node's own current, which spans twenty decades
-        return residual / magnitude, jacobian / magnitude[..., None]
+        return residual, magnitude, jacobian
 
 
 def worst_disagreement(modelled, simulated):

@@ -11,8 +11,9 @@ Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
 common-centroid pairs, latch pairs and regenerative stage, the twin arrays,
-the gate-bias cell of the rival, the guard ring and dummy gate checks, the
-pfet matching run and the hand model that sizes the arrays are built so far.
+the gate-bias cell of the rival, the settling bench with the evaluation
+times, the guard ring and dummy gate checks, the pfet matching run and the
+hand model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -433,8 +434,8 @@ The design current is 1 nA, the single value in
 `benches/rival_reference.txt` that the benches and tests read, and the array
 study report gives the choice. Over the 12 instances of the rival's
 population, `vg` has a median of 0.258 V at ff, 85 C and 0.595 V at
-ss, -40 C, with a sigma of 8.8 to 10.7 mV. The reference costs 0.36 pJ over
-the planned evaluation time of 200 us at 1.8 V, to be counted in the energy
+ss, -40 C, with a sigma of 8.8 to 10.7 mV. The reference costs 1.8 pJ over
+the rival's evaluation time of 1 ms at 1.8 V, to be counted in the energy
 per bit.
 
 The `kick` bench (`benches/kick/run`) kicks both outputs of the extracted
@@ -461,12 +462,42 @@ committed challenge without mismatch.
 | lowv | 584.5 | 57.0 | 51.6 | 55.6 | 9.0 | 34.8 |
 
 A row holds the recovery after the falling edge to 20 us, a tenth of the
-rival's planned evaluation time, and another holds the hand figure within
+rival's planned evaluation time of 200 us and a fiftieth of the 1 ms that
+the settling bench later set, and another holds the hand figure within
 20 % of the simulated step. After the rising edge `vg` follows the outputs
 back from the kick through the same coupling, which takes 34 to 41 us on
 this challenge. That time falls inside the comparator's clock-high time, so
 a stretch row prints it, and the tile's settling run with clock pulses at the
 maximum high time covers it.
+
+## Settling and evaluation times
+
+The `settling` bench (`benches/settling/run`) runs the extracted twin arrays
+with `sca_bias` on `vg` and the extracted input pair `sca_ccpair` on the
+outputs, held as in the comparator with `clk` low. It applies all ones, one
+zero per column, all ones again and seven committed challenges, each from
+the settled state of the one before, and prints the time after which `outa`,
+`outb` and dV stay within 1 mV of their final values in each gate mode. The
+evaluation time of a mode, the time from a challenge change to the rising
+edge of `clk`, is the smallest value of the 1, 2, 5 series at least twice the
+worst settling time where the mode settles. Both are committed in
+`benches/evaluation_times.txt`, which the bench reads and prints.
+
+| Mode | Worst settling (signoff sim of this change) | Evaluation time |
+|---|---|---|
+| rival, `vg` from 1 nA into `sca_bias` | 333.8 us at ss_cold, 4 mismatch samples | 1 ms |
+| grounded gates | 692.9 ms at tt, without mismatch | 2 s |
+
+The rows `settling_rival` and `settling_grounded` hold the worst settling
+below half the evaluation time, so a change that slows the arrays fails CI.
+All ones turns every footer off, and its outputs creep up on leakage for far
+longer, 90 ms in the rival at tt, so it is left out of the evaluation times
+and a stretch row prints how far it still is at the bench's bound. With
+grounded gates at -40 C no operating point holds, and the bench runs the
+evaluation-time transient from power-up instead and counts the responses
+that flip against the instance's 27 C reference. The settling report gives
+the figures per corner, the cold transient, the first attempts on the
+grounded cold rows and the hand checks that miss.
 
 ## Guard ring check
 
