@@ -25,15 +25,16 @@ commands and prints the open items. `make check` prints the minutes of the
 tests and their five longest items. The times below were taken on clean
 clones with an empty HOME, on the 8 cores of the development machine and on
 two of them under `taskset -c 0,1`. The 8-core column is from commit
-3f534de, which added the rival's benches, and the 2-core column from commit
-22c2305, before them, and it was not measured again.
+fff20d2, which added the settling bench, and the 2-core column from commit
+22c2305, before the rival's benches and the settling bench, and it was not
+measured again.
 
 | Step | 8 cores (min) | 2 cores (min) |
 |---|---|---|
-| `make` | 0.2 | 0.1 |
-| tests | 14.9 | 13.2 |
-| `signoff run` | 5.4 | 13.2 |
-| `.ci/run` in all | 20.5 | 26.6 |
+| `make` | 0.1 | 0.1 |
+| tests | 13.2 | 13.2 |
+| `signoff run` | 9.1 | 13.2 |
+| `.ci/run` in all | 22.4 | 26.6 |
 
 The tests load the kit's models from a library that `make` writes into
 `build/models/` with `benches/models/generate`. It holds the kit's tt, ss

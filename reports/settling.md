@@ -64,9 +64,9 @@ printed 0.001 fF. With mismatch the samples give 93.0 to 104.4 fF for either
 output in the rival over the corners.
 
 The rival's worst case is the same instance at every corner, sample 1, on
-the transition from the first to the second committed challenge. Its `outb`
-rises by 10 mV over the first 100 us after the edge and then falls back over
-the next 200 us, so its tail is set by a slow mode that the other samples
+the transition from the first to the second committed challenge. In an
+earlier run of the bench at tt, its `outb` rose by 10 mV over the first
+100 us after the edge and fell back over the next 200 us, so its tail is set by a slow mode that the other samples
 barely excite. Four samples do not bound the worst of 40 instances, so the
 evaluation time below carries the margin of the 1, 2, 5 series only.
 
@@ -248,5 +248,6 @@ run with clock pulses at the maximum high time covers it.
 ## Cost
 
 The bench is 35 runs, one without mismatch and four with it at each corner.
-In this run they took 22 to 71 s each and 23 minutes in all, the longest
-being tt and tt_low without mismatch, which run both modes' settling.
+In this run they took 22 to 71 s each and about 24 minutes in all, from the
+run folders' file times. The longest were tt and tt_low without mismatch,
+which run both modes' settling.
