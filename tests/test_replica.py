@@ -1,3 +1,4 @@
+import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "sca_bias.spice"
 REFERENCE = float(next(line for line in (ROOT / "benches" / "rival_reference.txt").read_text().splitlines()
                        if not line.startswith("#")))
-DECKS = 3
-INSTANCES = 100
+DECKS = 6
+INSTANCES = 50
 
 
 def monte_carlo_deck(path, instances, seed=None):
@@ -49,7 +50,9 @@ def simulate(folder, process, instances, seed=None):
 def test_mean_shift_of_vg_agrees_with_the_hand_model(tmp_path):
     jobs = [(tmp_path / "nominal", "ss", 1, None)]
     jobs += [(tmp_path / f"seed{seed}", "ss_mm", INSTANCES, seed) for seed in range(1, DECKS + 1)]
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    # One deck of 50 replicas peaks at about 2.8 GB in ngspice, so the decks
+    # run no wider than the cores that this process may use.
+    with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
     nominal, gates = results[0][0], np.concatenate(results[1:])
     simulated = gates.mean() - nominal
