@@ -26,15 +26,15 @@ tests and their five longest items. The times below were taken on clean
 clones with an empty HOME, on the 8 cores of the development machine and on
 two of them under `taskset -c 0,1`. The 8-core column is from commit
 fff20d2, which added the settling bench, and the 2-core column from commit
-22c2305, before the rival's benches and the settling bench, and it was not
-measured again.
+3ccddc2, which left the benches' simulations as they were and split the
+replica test into smaller decks.
 
 | Step | 8 cores (min) | 2 cores (min) |
 |---|---|---|
-| `make` | 0.1 | 0.1 |
-| tests | 13.2 | 13.2 |
-| `signoff run` | 9.1 | 13.2 |
-| `.ci/run` in all | 22.4 | 26.6 |
+| `make` | 0.1 | 0.2 |
+| tests | 13.2 | 16.9 |
+| `signoff run` | 9.1 | 31.7 |
+| `.ci/run` in all | 22.4 | 48.9 |
 
 The tests load the kit's models from a library that `make` writes into
 `build/models/` with `benches/models/generate`. It holds the kit's tt, ss
