@@ -51,6 +51,49 @@ def test_fallback_is_solved_again_from_the_nearest_point(tmp_path):
     assert retry.count("\nop\n") == 1 and "alter v1 dc = 2" in retry
 
 
+def test_points_go_straight_to_gmin_stepping(tmp_path):
+    environment = fake(tmp_path, {"run": section(1) + section(2, fallback=True) + ["solve: end"],
+                                  "retry_2": section(2) + ["solve: end"]})
+    assert solve(CASES / "op_divider.sp", tmp_path, environment=environment).returncode == 0
+    main = (tmp_path / "run" / "run.sp").read_text()
+    assert main.index("option noopiter") < main.index("\nop\n")
+    assert "noopiter" not in (tmp_path / "run" / "retry_2.sp").read_text()
+
+
+def test_newton_keeps_its_first_try(tmp_path):
+    environment = fake(tmp_path, {"run": section(1) + section(2) + ["solve: end"]})
+    assert solve(CASES / "op_divider.sp", tmp_path, "-newton", environment=environment).returncode == 0
+    assert "noopiter" not in (tmp_path / "run" / "run.sp").read_text()
+
+
+def test_option_lines_carry_to_a_retry(tmp_path):
+    environment = fake(tmp_path, {"run": section(1) + section(2) + section(3, fallback=True) + ["solve: end"],
+                                  "retry_3": section(3) + ["solve: end"]})
+    run = solve(CASES / "op_divider_groups.sp", tmp_path, environment=environment)
+    assert run.returncode == 0, run.stderr
+    retry = (tmp_path / "run" / "retry_3.sp").read_text()
+    assert "option gmin=1e-13" in retry and "alter v1 dc = 3" in retry
+    assert ".nodeset v(out)=1.0000000000e+00" in retry
+
+
+# The first point of the second group starts from the later point of its own
+# group, not from the nearer earlier point of the first.
+def test_retry_starts_within_its_group(tmp_path):
+    environment = fake(tmp_path, {"run": section(1) + section(2, fallback=True) + section(3) + ["solve: end"],
+                                  "retry_2": section(2) + ["solve: end"]})
+    run = solve(CASES / "op_divider_groups.sp", tmp_path, environment=environment)
+    assert run.returncode == 0, run.stderr
+    assert ".nodeset v(out)=1.5000000000e+00" in (tmp_path / "run" / "retry_2.sp").read_text()
+
+
+def test_no_start_across_groups(tmp_path):
+    environment = fake(tmp_path, {"run": section(1) + section(2, fallback=True) + section(3, fallback=True)
+                                  + ["solve: end"]})
+    run = solve(CASES / "op_divider_groups.sp", tmp_path, environment=environment)
+    assert run.returncode != 0
+    assert "no point converged" in run.stderr
+
+
 def test_second_fallback_fails(tmp_path):
     environment = fake(tmp_path, {"run": section(1) + section(2, fallback=True) + ["solve: end"],
                                   "retry_2": section(2, fallback=True) + ["solve: end"]})
@@ -118,6 +161,13 @@ def test_divider_with_ngspice(tmp_path):
     assert run.returncode == 0, run.stderr
     assert printed(run.stdout, "v(out)") == [0.5, 1.0]
     assert printed(run.stdout, "retried_points") == [0]
+
+
+@pytest.mark.parametrize("options", [[], ["-newton"]])
+def test_groups_with_ngspice(options, tmp_path):
+    run = solve(CASES / "op_divider_groups.sp", tmp_path, *options)
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout, "v(out)") == [0.5, 1.0, 1.5]
 
 
 # settledness of the transient method: a node planted to have a given part
@@ -188,18 +238,35 @@ def twin(tmp_path_factory):
     return folder
 
 
+# Newton's first try falls back at this point, and so does its retry without
+# a start of its own
 def test_twin_fallback_fails_without_a_warm_start(twin, tmp_path):
-    run = solve(twin / "deck.sp", tmp_path, header=twin / "header.spice", netlist=twin / "twin.spice")
+    run = solve(twin / "deck.sp", tmp_path, "-newton", header=twin / "header.spice", netlist=twin / "twin.spice")
     assert run.returncode != 0
     assert "fell back" in run.stderr
 
 
-def test_twin_fallback_passes_with_a_warm_start(twin, tmp_path):
-    run = solve(twin / "deck.sp", tmp_path, "-start", twin / "start.txt", header=twin / "header.spice",
+def warm_start(twin, folder):
+    run = solve(twin / "deck.sp", folder, "-newton", "-start", twin / "start.txt", header=twin / "header.spice",
                 netlist=twin / "twin.spice")
     assert run.returncode == 0, run.stderr
     assert printed(run.stdout, "retried_points") == [1]
-    assert 0.1 < printed(run.stdout, "v(outb)")[0] < 0.2
+    return run
+
+
+def test_twin_fallback_passes_with_a_warm_start(twin, tmp_path):
+    assert 0.1 < printed(warm_start(twin, tmp_path).stdout, "v(outb)")[0] < 0.2
+
+
+# Gmin stepping from zero solves the same point at once, within the
+# convergence test's 0.1 mV of the warm start.
+def test_twin_gmin_stepping_agrees_with_the_warm_start(twin, tmp_path):
+    run = solve(twin / "deck.sp", tmp_path / "stepping", header=twin / "header.spice", netlist=twin / "twin.spice")
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout, "retried_points") == [0]
+    warm = warm_start(twin, tmp_path / "warm").stdout
+    for name in ("v(outa)", "v(outb)"):
+        assert printed(run.stdout, name)[0] == pytest.approx(printed(warm, name)[0], abs=1e-4)
 
 
 # the post script of signoff's deck benches
