@@ -51,9 +51,11 @@ build/models/sky130.lib.spice: benches/models/generate $(KIT_LIBRARY) Makefile
 
 check: test signoff
 
+# one pytest worker a usable core (tests/cores.py); the tests of a costly
+# module fixture keep to one worker by their xdist_group
 test: all
 	@started=$$(date +%s); status=0; \
-	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q --durations=5 tests || status=$$?; \
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -n auto --dist loadgroup --durations=5 tests || status=$$?; \
 	awk -v seconds=$$(( $$(date +%s) - started )) 'BEGIN {printf "tests took %.1f min\n", seconds / 60}'; \
 	exit $$status
 

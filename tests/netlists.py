@@ -6,14 +6,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def extract(cell):
+def extract(cell, folder):
+    # Signoff's own folders would be shared: a second run at once on its
+    # output folder fails, and build/extracted, which other tests read, is
+    # rewritten. So each call writes into a folder of its own.
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     assert gds.is_file(), f"{gds} is missing"
     run = subprocess.run(
-        ["signoff", "extract", "signoff/sca_puf.toml", cell],
+        ["signoff", "extract", "signoff/sca_puf.toml", cell, "-j", "1",
+         "--out", folder / "signoff", "--to", folder / "extracted"],
         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    return ROOT / "build" / "extracted" / f"{cell}.spice"
+    return folder / "extracted" / f"{cell}.spice"
 
 
 def devices(netlist, cell):

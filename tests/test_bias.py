@@ -7,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+import cores
 from netlists import junctions, transistors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,10 +52,11 @@ def check(folder, count, height):
     return result.read_text(), netlist, (out / "sca_bias.junctions").read_text()
 
 
+# Its tests keep to one worker, so that the layouts are drawn once.
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folders = [tmp_path_factory.mktemp(f"bias_{count}_{height}") for count, height in CASES]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(min(3, cores.own_share())) as pool:
         runs = pool.map(check, folders, *zip(*CASES))
         return dict(zip(CASES, runs))
 
@@ -111,6 +114,7 @@ def shape(report):
     return [int(value) for value in found.groups()]
 
 
+@pytest.mark.xdist_group("bias_drawn")
 @pytest.mark.parametrize("count, height", CASES)
 def test_generated_layout_is_drc_clean(drawn, count, height):
     result, _netlist, _report = drawn[count, height]
@@ -119,6 +123,7 @@ def test_generated_layout_is_drc_clean(drawn, count, height):
     assert lines[0] == "drc 0", result
 
 
+@pytest.mark.xdist_group("bias_drawn")
 @pytest.mark.parametrize("count, height", CASES)
 def test_extracted_replica(drawn, count, height):
     _result, netlist, report = drawn[count, height]

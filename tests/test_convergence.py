@@ -1,8 +1,12 @@
+import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import cores
+from test_workers import fake_tree
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE = ROOT / "benches" / "convergence" / "compare"
@@ -68,7 +72,20 @@ def test_garbled_or_missing_log_fails(tmp_path):
 def converge(tmp_path, corner, gate, segments=6, method="op"):
     process, temperature, vdd, model = CORNERS[corner]
     return subprocess.run([ROOT / "benches" / "convergence" / "run", process, temperature, vdd, model, FINGERS, gate,
-                           str(segments), method, tmp_path], capture_output=True, text=True)
+                           str(segments), method, tmp_path], capture_output=True, text=True,
+                          env=dict(os.environ, SCAPUF_JOBS=str(cores.own_share())))
+
+
+# The rule's and the tighter gmin's runs take the benches' gmin stepping, and
+# the second start Newton's iteration from the hand model's solution.
+def test_second_start_keeps_newtons_iteration(tmp_path):
+    tree = fake_tree(tmp_path / "tree")
+    run = subprocess.run([tree / "benches" / "convergence" / "run", "tt_mm", "27", "1.8", "tt", "64", "0.3", "6", "op",
+                          tmp_path / "run"], capture_output=True, text=True, env=dict(os.environ, SCAPUF_JOBS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    runs = dict(line.split(" ", 1) for line in (tmp_path / "run" / "runs").read_text().splitlines())
+    assert sorted(runs) == ["rule_0", "rule_1", "start_0", "start_1", "tight_0", "tight_1"]
+    assert all(options.startswith("-newton ") == name.startswith("start") for name, options in runs.items())
 
 
 @pytest.mark.parametrize("gate", ["0", "0.3"])

@@ -94,17 +94,17 @@ def test_bad_input_fails(netlist, tmp_path):
     assert "worst_pct" not in figures
 
 
-def test_schematic_matches_extraction():
+def test_schematic_matches_extraction(tmp_path):
     schematic = devices(SCHEMATIC, "sca_footer")
     assert sum(schematic.values()) == 14
-    assert schematic == devices(extract("sca_footer"), "sca_footer")
+    assert schematic == devices(extract("sca_footer", tmp_path), "sca_footer")
 
 
 # second simulation: the hand-written schematic against the extracted cell
 @pytest.mark.parametrize("corner, low, high", [("ff_hot", 40, 50), ("tt", 28, 38)])
 def test_schematic_agrees_with_extraction(corner, low, high, tmp_path):
     results = {}
-    for name, netlist in (("schematic", SCHEMATIC), ("extracted", extract("sca_footer"))):
+    for name, netlist in (("schematic", SCHEMATIC), ("extracted", extract("sca_footer", tmp_path / "extraction"))):
         run, figures = run_bench(netlist, tmp_path / name, corner)
         assert run.returncode == 0, run.stdout + run.stderr
         results[name] = figures

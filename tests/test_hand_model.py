@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cores
 from scapuf import fit
 from scapuf.nodeset import nodeset_line
 from scapuf.population import PopulationError, compare
@@ -131,6 +131,7 @@ def nodeset(case, corner):
     return nodeset_line(*solve_case(case, corner))
 
 
+# Its tests keep to one worker, so that the simulations run once.
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("arrays")
@@ -142,7 +143,7 @@ def simulated(tmp_path_factory):
         except SimulationError as error:
             return error
 
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
+    with ThreadPoolExecutor(cores.own_share()) as pool:
         return dict(zip(jobs, pool.map(attempt, jobs)))
 
 
@@ -155,6 +156,7 @@ def agreement_cases():
             yield pytest.param(case, corner, marks=marks, id=f"{case}-{corner}")
 
 
+@pytest.mark.xdist_group("hand_model_simulated")
 @pytest.mark.parametrize("case, corner", list(agreement_cases()))
 def test_model_agrees_with_ngspice(case, corner, simulated):
     result = simulated[case, corner]
@@ -164,6 +166,7 @@ def test_model_agrees_with_ngspice(case, corner, simulated):
     assert difference <= AGREEMENT, f"{node} differs by {1000 * difference:.2f} mV"
 
 
+@pytest.mark.xdist_group("hand_model_simulated")
 def test_hidden_shift_just_past_agreement(simulated):
     # the case carries a load shift written as an absolute delvto, which the
     # model's reading of shifts does not take

@@ -97,10 +97,10 @@ def test_real_cell_agrees_with_hand_check(tmp_path):
     assert 5 < figures["off_ratio_pct"] < 10
 
 
-def test_schematic_matches_extraction():
+def test_schematic_matches_extraction(tmp_path):
     schematic = devices(SCHEMATIC, "sca_unit")
     assert schematic
-    assert schematic == devices(extract("sca_unit"), "sca_unit")
+    assert schematic == devices(extract("sca_unit", tmp_path), "sca_unit")
 
 
 def test_extraction_check_sees_one_changed_area(tmp_path):
@@ -108,7 +108,7 @@ def test_extraction_check_sees_one_changed_area(tmp_path):
     text, count = re.subn(r"\bad=[\d.]+", "ad=0.0600", SCHEMATIC.read_text(), count=1)
     assert count == 1
     changed.write_text(text)
-    assert devices(changed, "sca_unit") != devices(extract("sca_unit"), "sca_unit")
+    assert devices(changed, "sca_unit") != devices(extract("sca_unit", tmp_path / "extraction"), "sca_unit")
 
 
 @pytest.mark.parametrize("gate_off, fails", [(-0.19, True), (-0.22, False)])

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 GENERATE = ROOT / "benches" / "models" / "generate"
 GENERATED = Path(os.environ["SCAPUF_MODELS"])
@@ -70,20 +72,23 @@ def printed(folder, corner, library):
     return lines
 
 
+# Its tests keep to one worker, so that the simulations run once.
 @pytest.fixture(scope="module")
 def solved(tmp_path_factory):
     folder = tmp_path_factory.mktemp("models")
     jobs = [(corner, name, library) for corner in POINTS for name, library in (("kit", None), ("generated", GENERATED))]
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
+    with ThreadPoolExecutor(cores.own_share()) as pool:
         lines = pool.map(lambda job: printed(folder / f"{job[0]}_{job[1]}", job[0], job[2]), jobs)
         return {(corner, name): result for (corner, name, _), result in zip(jobs, lines)}
 
 
+@pytest.mark.xdist_group("models_solved")
 @pytest.mark.parametrize("corner", POINTS)
 def test_generated_library_prints_the_kits_digits(solved, corner):
     assert solved[corner, "generated"] == solved[corner, "kit"]
 
 
+@pytest.mark.xdist_group("models_solved")
 def test_the_mismatch_sections_draw(solved):
     assert solved["tt_mm", "kit"] != solved["tt", "kit"]
 

@@ -1,4 +1,3 @@
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cores
 from scapuf import replica
 from scapuf.fit import read_parameters
 from scapuf.model import read_netlist
@@ -51,8 +51,8 @@ def test_mean_shift_of_vg_agrees_with_the_hand_model(tmp_path):
     jobs = [(tmp_path / "nominal", "ss", 1, None)]
     jobs += [(tmp_path / f"seed{seed}", "ss_mm", INSTANCES, seed) for seed in range(1, DECKS + 1)]
     # One deck of 50 replicas peaks at about 2.8 GB in ngspice, so the decks
-    # run no wider than the cores that this process may use.
-    with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
+    # run no wider than this worker's share of the usable cores.
+    with ThreadPoolExecutor(min(len(jobs), cores.own_share())) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
     nominal, gates = results[0][0], np.concatenate(results[1:])
     simulated = gates.mean() - nominal
