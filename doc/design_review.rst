@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-This table gives each finding of the design review (DR1 to DR11, GR1 to GR5
-and RB1 to RB5) and the first case of the second review of the plan (R2-1),
+This table gives each finding of the design review (DR1 to DR11, GR1 to GR5,
+RB1 to RB5 and BR1 to BR5) and the first case of the second review of the plan (R2-1),
 with its fix and the test or run of this project that covers it. The project
 skeleton, the unit cell ``sca_unit`` with its ``leakage`` bench, the hand
 model with its fit, tolerance rule and array study, the operating-point
@@ -309,3 +309,53 @@ yet. Severities are those that the design review gives.
        figure is 49 to 69 % above the motion, since the outputs also fall
        between the edges, a listed miss in the stretch row
        ``settling_cold_motion``. The PUF benches are not built yet.
+   * - BR1
+     - Medium
+     - The tests took 17.8 min on 2 cores in one pytest process, and a session
+       fixture runs once in each worker, so two workers reach 10 min only if
+       the shared fixtures stay small.
+     - The tests run in one pytest-xdist worker a usable core. The tests of a
+       costly module fixture keep to one worker, and a test's own parallel
+       ngspice runs keep to its worker's share of the cores.
+     - ``tests/test_workers.py`` (worker count on one core and on more, the
+       share, a grouped fixture that runs once under two workers, two
+       extractions at once). The 2-core CI run of the cost repair took 7.9
+       min for the tests, against 11.7 min on the same machine before.
+   * - BR2
+     - High
+     - Set-up is 8.9 of the array bench's 35 CPU-minutes, and settling, kick
+       and matching alone need about 20 min on 2 cores, so the listed shrinks
+       cannot bring today's benches to 20 min.
+     - The points get cheaper as well as the set-up, and the line is 18 min.
+     - ``benches/solve`` sends each point straight to gmin stepping, which cut
+       a point at the warm corners to 23 to 56 % of its CPU time (simulation
+       cost report). The 2-core CI run of the cost repair took 13.8 min for the
+       sign-off benches, against 21.2 min on the same machine before.
+   * - BR3
+     - High
+     - 240 ``puf`` runs of set-up and reference points alone are 31
+       CPU-minutes, and ``puf_pair`` 7 more, before the condition's points,
+       the rival, the transistor-level decisions, the cold transients, the
+       input-pair fault and the tile's layout checks.
+     - The split names the fault runs and each block's checks, and a cost
+       repair comes before the next bench when the measured sum passes 60
+       min.
+     - Not met yet. The README's projection at today's costs puts the tile's
+       points and cold transients alone at about 62 min on 2 cores against
+       the 20 of the split. The ``puf`` issue covers it with its measured
+       minutes.
+   * - BR4
+     - High
+     - On 16 challenges the 10 % test allows one flip, so at a 4 % flip rate
+       an instance passes with 0.867 and 38 of 40 with 0.09, against 0.986
+       and 0.98 on 64.
+     - The low-voltage condition runs all 64 challenges in CI.
+     - Not built yet. The ``puf`` issue covers it with its 10 % test on 64
+       and 16 challenges.
+   * - BR5
+     - Low
+     - The rows of the Budgets table after the split's paragraph showed as
+       text.
+     - The paragraph follows the table, and the evaluation times carry the
+       settling bench's 1 ms and 2 s.
+     - Reading the architecture's Budgets section.

@@ -22,19 +22,76 @@ hand model that sizes the arrays are built so far.
 
 `.ci/run` is what CI runs: it installs what is missing, then calls both
 commands and prints the open items. `make check` prints the minutes of the
-tests and their five longest items. The times below were taken on clean
-clones with an empty HOME, on the 8 cores of the development machine and on
-two of them under `taskset -c 0,1`. The 8-core column is from commit
-fff20d2, which added the settling bench, and the 2-core column from commit
-3ccddc2, which left the benches' simulations as they were and split the
-replica test into smaller decks.
+tests and their five longest items. The tests run in one pytest-xdist worker
+for each core that the process may use (`tests/cores.py`), so under
+`taskset -c 0,1` they run in two. A test that starts ngspice runs of its own
+keeps them to its worker's share of the cores, and the tests of a costly
+module fixture keep to one worker. Every ngspice run is one thread.
 
-| Step | 8 cores (min) | 2 cores (min) |
-|---|---|---|
-| `make` | 0.1 | 0.2 |
-| tests | 13.2 | 16.9 |
-| `signoff run` | 9.1 | 31.7 |
-| `.ci/run` in all | 22.4 | 48.9 |
+The times below were taken on clean clones with an empty HOME, on the 8
+cores of the development machine and on two of them under `taskset -c 0,1`.
+Commit 326c0fe is the last before the cost repair. The repair was run at
+commit 5e53308 on 2 cores and at commit 6b59304 on 8, which differ only in
+two comments. On the machine where the repair's issue measured commit
+326c0fe, `.ci/run` took 54.0 min on 2 cores, so that machine runs about 1.6
+times slower than this one.
+
+| Step | 326c0fe, 8 cores (min) | 6b59304, 8 cores (min) | 326c0fe, 2 cores (min) | 5e53308, 2 cores (min) |
+|---|---|---|---|---|
+| install and `make` | 0.2 | 0.4 | 0.2 | 0.1 |
+| tests | 10.3 | 5.3 | 11.7 | 7.9 |
+| `signoff run` | 6.7 | 9.7 | 21.5 | 14.1 |
+| `.ci/run` in all | 17.2 | 15.4 | 33.5 | 22.2 |
+
+The 8-core runs of commit 6b59304 do not show the repair's `signoff run`.
+Both came while the machine ran at about half its earlier speed. The kick
+deck of the 8-core run of 326c0fe, which took 40 s there, took 80 s alone on
+one core afterwards, and the kick bench, which the repair left as it was,
+summed 12.8 and 23.5 min of run time in them against 4.2 min in the run of
+326c0fe. A second 8-core run of 6b59304 took 18.0 min, with the tests in 4.2
+and `signoff run` in 13.6. The 2-core runs came before that slow-down, and
+the kick bench summed 3.1 and 2.3 min in them.
+
+The sign-off benches took these CPU-minutes in the 2-core runs, each the
+sum of its runs' wall times with two runs at once. The architecture's
+Budgets section gives them 18 min on 2 cores, which is 36 CPU-minutes.
+
+| Bench | Runs | 326c0fe (CPU-min) | 5e53308 (CPU-min) |
+|---|---|---|---|
+| `array` | 119 | 16.8 | 10.8 |
+| `settling` | 35 | 20.0 | 11.8 |
+| `kick` | 7 | 3.1 | 2.3 |
+| `matching` | 192 | 2.0 | 2.0 |
+| `leakage`, `footer_leakage` | 3 | 0.2 | 0.2 |
+| in all, against 36 CPU-min (18 min on 2 cores) | 356 | 42.1 | 27.1 |
+
+The benches still to come are projected below at the locked counts from
+this machine's costs of the repair: a set-up of about 1 s for the twin
+arrays with `sca_bias`, 0.07 to 0.12 s for an operating point by corner
+(point cost table), 0.11 s for a reference point at 27 C, and about 1 s of
+CPU for each 2 s window of the grounded gates' evaluation-time transient at
+-40 C (the settling bench's 8 windows took 7 to 12 s with their reference
+points). Each `puf` run solves both gate modes at its condition and at its
+reference, over 16 committed challenges, or 64 at lowv, and the two directed
+ones. A `puf_pair` run is costed as a circuit of twice the size at twice the
+cost per point. The offset searches, the transistor-level decisions, the
+tile's own devices and its layout checks are left out, since nothing of them
+is drawn yet, so every figure is a floor.
+
+| Bench | Runs | Per run (s) | CPU-min | Split on 2 cores (CPU-min) |
+|---|---|---|---|---|
+| `offset` and its input-pair fault, at the matching bench's cost per run | 384 | 0.6 | 4.0 | 16, with the comparator's checks, `decision` and `kickback` |
+| `puf` at tt_low, ss_hot and ff_hot, 16 challenges | 120 | 7.5 to 8.9 | 15.9 | 40, with all of the tile |
+| `puf` at ss_cold and ff_cold, 16 challenges | 80 | 22.6 | 30.1 | |
+| `puf` at lowv, 64 challenges | 40 | 87.5 | 58.3 | |
+| `puf_pair` | 40 | 31 | 20.7 | |
+| the tile's benches in all | 280 | | 125 | 40 |
+
+The tile's line thus needs about 62 min on 2 cores against its 20, before
+its searches and transients, and 64 of its 125 CPU-minutes are the grounded
+gates' evaluation-time transients at the cold corners (3,840 windows of 2
+s). The simulation cost report gives the methods and the attempts of the
+repair.
 
 The tests load the kit's models from a library that `make` writes into
 `build/models/` with `benches/models/generate`. It holds the kit's tt, ss
@@ -63,12 +120,11 @@ Seven targets run outside CI and rewrite committed results.
 The scripts that the reports name, `benches/mismatch/run`,
 `benches/array_study/population`, `benches/array_study/rival_population`,
 `benches/sim_cost/run`, `benches/sim_cost/load`, `benches/convergence/run`,
-`benches/convergence/corners` and `benches/footer_study/run`, also run
-outside CI. The tests run the convergence script at tt in both gate modes
+`benches/convergence/corners`, `benches/footer_study/run` and
+`studies/point_cost/run`, also run outside CI. The tests run the convergence script at tt in both gate modes
 and at the cold corners, with `vg` at 0.3 V and with the rival's design
-current into `sca_bias`. Its runs at the cold corners are the suite's five
-longest items, measured at 6.7 of its 11.1 minutes on 8 cores and 7.5
-of 13.2 on 2 before the rival's cases were added.
+current into `sca_bias`. Its runs at the cold corners are among the suite's five
+longest items, 87 to 108 s each in the 2-core run of commit 5e53308.
 
 ## Tools
 
@@ -577,10 +633,15 @@ project that sets an undeclared parameter.
 ## Operating points
 
 Every deck of operating points goes through `benches/solve`, which reads
-ngspice's log at each point. A point that fell back to ngspice's transient
-operating point is solved again from a `.nodeset` at the nearest point that
-converged, or at a start file's line, and the run fails if it falls back
-again. `benches/run_deck` fails on any fallback, and signoff's deck benches
+ngspice's log at each point. Each point goes straight to ngspice's gmin
+stepping, which starts from zero node voltages, since Newton's first try
+from ngspice's own guess failed at most points of the twin arrays after 400
+iterations. That cut a point at the warm corners to 23 to 56 % of its CPU
+time and moved no output of the array bench by more than 0.05 mV
+(simulation cost report). A point that fell back to ngspice's transient
+operating point is solved again by Newton's iteration from a `.nodeset` at
+the nearest point that converged under the same options, or at a start
+file's line, and the run fails if it falls back again. `benches/run_deck` fails on any fallback, and signoff's deck benches
 run `benches/no_fallback` after each run, so no figure of ours comes from a
 fallback. `benches/header` writes the header that signoff gives a deck.
 
@@ -605,7 +666,7 @@ gives the methods and runs of the grounded gates and of `vg` fixed at 0.3 V.
 | `layout/primitives/`, `layout/blocks/` | one generator per cell |
 | `layout/check/` | layout checks of our own |
 | `benches/` | ngspice decks, the tolerance file, the point solver, the deck runner and the study scripts |
-| `studies/` | the pfet matching study and the bias replica study |
+| `studies/` | the pfet matching study, the bias replica study and the point cost study |
 | `scapuf/` | hand model, fit, tolerance rule and array study (Python) |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests, own cases, fault patches |

@@ -107,6 +107,101 @@ cost as one run per challenge (tt, 1e-22: 8.4 against 6.7 s per point), so
 ngspice starts each `op` from its own guess and a warm start needs an
 explicit `.nodeset`.
 
+## Gmin stepping from zero
+
+Every operating point of the array bench went through `benches/solve`
+with `option itl1=400`, and at most points Newton's first try from
+ngspice's own guess failed after its 400 iterations. ngspice then went on to
+its dynamic gmin stepping, which starts from zero node voltages and found
+the point in 65 to 105 iterations. Where the first try failed, it took up to
+four fifths of a point's CPU time. `benches/solve` now sends each point straight to
+gmin stepping (`option noopiter`), and keeps Newton's first try in every
+second try from a `.nodeset` and behind its `-newton` option. The
+convergence test solves its rule's and its tighter gmin's runs the new way
+and its second start by Newton's iteration from the hand model's solution,
+so it now compares the two methods.
+
+`studies/point_cost/run` runs the decks that `benches/solve` wrote in a
+signoff run of the array bench again, once without and once with the
+option, and writes the point cost table in this folder. The table below is
+its run on the decks of the 2-core CI run of commit 326c0fe, with the
+unmismatched run and samples 1 and 2 of each corner, two ngspice at once on
+two cores that nothing else used. A point's cost is the CPU time of the run
+after its set-up, divided by its 18 points, and the set-up is the CPU time
+of the same deck up to its control block.
+
+| Corner | Gate mode | Decks | Newton first (s) | Gmin stepping (s) | Iterations, Newton first | Iterations, gmin stepping | Set-up (s) | Largest change (mV) | Fallbacks |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | grounded | 3 | 0.403 | 0.114 | 491 | 90 | 0.83 | 0.0109 | 0 |
+| ss_hot | grounded | 3 | 0.253 | 0.067 | 445 | 65 | 0.65 | 0.0000 | 0 |
+| ff_hot | grounded | 3 | 0.132 | 0.065 | 196 | 67 | 0.75 | 0.0004 | 0 |
+| tt | rival | 3 | 0.253 | 0.099 | 295 | 83 | 1.02 | 0.0172 | 0 |
+| tt_low | rival | 3 | 0.201 | 0.113 | 278 | 84 | 0.88 | 0.0000 | 0 |
+| ss_cold | rival | 3 | 0.083 | 0.086 | 100 | 105 | 0.78 | 0.0452 | 0 |
+| ss_hot | rival | 3 | 0.336 | 0.078 | 477 | 76 | 0.79 | 0.0001 | 0 |
+| ff_cold | rival | 3 | 0.151 | 0.093 | 181 | 88 | 0.80 | 0.0000 | 0 |
+| ff_hot | rival | 3 | 0.331 | 0.078 | 449 | 71 | 0.85 | 0.0005 | 0 |
+| lowv | rival | 3 | 0.108 | 0.117 | 76 | 104 | 1.03 | 0.0411 | 0 |
+
+The outputs moved by 0.045 mV at most, well inside the convergence test's
+0.1 mV. The largest moves are at ss_cold and lowv, where Newton's first try
+had converged at most points of the rival's runs, so that gmin stepping
+reached another point of the same tolerances, and those corners gain
+nothing. No point fell back either way. On the twin arrays of
+`tests/test_solve.py`, at gmin 1e-22 and tt, Newton's first try falls back
+and needs the hand model's `.nodeset`, while gmin stepping solves the point
+at once, 0.0013 mV from the warm start.
+
+Of the 542 figures of the sign-off run, 475 came out to every printed digit
+in the 2-core CI run of commit 5e53308 as in that of commit 326c0fe before
+the change. The 67 others are the array bench's outputs and
+`settling_rival_ones`, each taken from an operating point, and they moved by
+0.0185 mV at most. The convergence test holds with the new method as it did
+with the old, with moves of 0.0136 and
+0.0024 mV at tt with grounded gates, 0.0005 and 0.0014 mV for the rival at
+tt, and 0.0002 mV at most for the rival at ss_cold and lowv, under the
+tighter gmin and from the second start. At ff_cold the tighter gmin still
+falls back on the second challenge, while the rule's run and the second
+start agree within 0.0001 mV (`benches/convergence/run` with `bias:1e-9`,
+run on this change).
+
+The settling bench solves its operating points the same way. A settling
+transient computes an operating point of its own at its start, and that
+one keeps Newton's first try: without it the grounded gates' transient at tt
+took other time steps, and its worst settling moved from 692.9 to 699.9 ms
+(`signoff sim` of the settling bench at tt). With it every settling figure
+but `settling_rival_ones` came out as before, and the bench's runs took 11.8
+CPU-minutes on 2 cores in place of 20.0.
+
+## Other attempts of the cost repair
+
+Each was measured on the array bench's decks of the 2-core CI run of
+commit 326c0fe, one ngspice on one core, and compared with the deck as
+signoff ran it.
+
+| Attempt | Measured | Kept |
+|---|---|---|
+| `option noopiter`, gmin stepping from zero | tt_low sample 7, rival: 8.1 s for 18 points and 8746 iterations as run, 3.7 s and 1528 iterations with the option; the table above for every corner | yes |
+| DC sweep of a source that steps the challenge through B sources, a continuation that ngspice runs itself | the same deck: 12.2 s and 8763 iterations for the 18 points. ngspice's warm Newton iteration from the previous point did not converge, even at one challenge repeated, and each step fell back to a cold operating point | no |
+| one `.nodeset` at the first point's solution for all 18 points | tt sample 1, rival: 6.9 s and 1916 iterations, against 3.5 s and 1514 with gmin stepping; the points took 7 to 226 iterations each | no |
+| `.nodeset` at the previous challenge's solution | tt sample 1, rival: the next point took 45 iterations, but a `.nodeset` holds for a whole run, so each point would need a run of its own with a set-up of 0.8 to 1.0 s, ten times a point | no |
+| `gminfactor` of 30, 100 and 1000 with gmin stepping | tt sample 1, rival: 2878, 1133 and 2204 iterations against 1514, and outputs up to 0.0085 mV away. The cost does not fall steadily with the factor, so the default of 10 stays | no |
+| KLU in place of Sparse 1.3 | tt sample 1, rival: 4.2 s against 3.5 s, and outputs 0.009 mV away | no |
+| both gate modes of the array bench in one run, `vg` tied through 1 mohm in the grounded mode and the rival's tolerances set by `option` between the modes | saves a set-up of 0.8 to 1.0 s in each of the 51 runs at tt, ss_hot and ff_hot, about 0.8 CPU-minutes. The shared circuit puts `sca_bias` before the arrays in the grounded mode's mismatch draw too, so every sample becomes another instance: the lowest grounded output at tt sample 3 moved from 77.96 to 119.04 mV (`signoff sim` at tt) | no |
+
+Both gate modes stay in runs of their own in the array bench for that
+reason, since the issue of the repair keeps every figure. The `puf` bench,
+which draws both modes and the reference on one instance by design, can
+take them into one run from the start. `benches/solve` already carries
+`option` lines between points to a second try and takes a second try's
+start only from a point under the same options. The settling bench runs
+both modes only without mismatch, at tt, tt_low, ss_hot and ff_hot, and
+one run for both would save four set-ups of about 1 s in a bench of 12
+CPU-minutes, so it was not built. Its time steps were not coarsened, since
+any other time step moves its printed settling times. The kick bench is one
+operating point and a transient of 8,000 steps, 2.3 CPU-minutes in all, and
+was left as it is.
+
 ## Cost against load size
 
 `benches/sim_cost/load` measures the cost of each corner's method against the
