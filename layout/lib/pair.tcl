@@ -57,6 +57,42 @@ proc sca::pair_sizes {} {
         tap [expr {$rule(licon_size) + 2 * $rule(licon_diff_end)}]]
 }
 
+# Contact column of a region and the gate side's first row, shared by the
+# pairs and the banks. Returns a dict:
+#   count         contacts in the column: the most, an odd count so that
+#                 sca::strip's centred contact is one of them, kept the end
+#                 enclosure from both strip edges
+#   contact_half  li_half   half lengths of the contacts and their local interconnect
+#   mcons         mcon at their pitch over the local interconnect
+#   stripe_half   half length of the metal1 over the mcon
+#   gate_offset   from the strip's edge to the poly contacts' row, clear of
+#                 the diffusion, of the regions' local interconnect and,
+#                 for a line there, of the stripes
+proc sca::region_plan {type width} {
+    variable rule
+    set licon $rule(licon_size)
+    set count [expr {int(floor(($width - 2 * $rule(licon_diff_end) + $rule(licon_space)) / ($licon + $rule(licon_space)) + 1e-9))}]
+    if {$count % 2 == 0} {incr count -1}
+    if {$count < 1} {error "finger width $width holds no contact"}
+    set contact_half [expr {($count * $licon + ($count - 1) * $rule(licon_space)) / 2.0}]
+    set li_half [expr {$contact_half + $rule(li_licon_end)}]
+    set mcon_pitch [expr {$rule(mcon_size) + $rule(mcon_space)}]
+    set mcons [expr {int(floor((2 * $li_half + $rule(mcon_space)) / $mcon_pitch + 1e-9))}]
+    set mcon_half [expr {($mcons * $rule(mcon_size) + ($mcons - 1) * $rule(mcon_space)) / 2.0}]
+    set stripe_half [expr {$mcon_half + $rule(met1_mcon_end)}]
+
+    set line [dict get [sca::pair_sizes] line]
+    set half_licon [expr {$licon / 2.0}]
+    set pad_half [expr {$half_licon + $rule(li_licon_end)}]
+    set polycon [expr {$type eq "p" ? $rule(polycon_pdiff) : $rule(polycon_diff)}]
+    set gate_offset [sca::snap_up [expr {max($polycon + $half_licon,
+        $li_half - $width / 2.0 + $rule(li_space) + $pad_half,
+        $stripe_half - $width / 2.0 + $rule(met1_space) + $line / 2.0,
+        $rule(poly_diff) + $pad_half)}]]
+    return [dict create count $count contact_half $contact_half li_half $li_half \
+        mcons $mcons stripe_half $stripe_half gate_offset $gate_offset]
+}
+
 # The layout of a pair before any painting: its rows, gates and regions, the
 # contact columns and the heights of the bands. Refuses an empty pattern, a
 # letter other than A and B, and a pattern that is not common-centroid.
@@ -141,33 +177,11 @@ proc sca::pair_plan {type width length pattern mode} {
         error "pair pattern {$pattern} is not common-centroid: A's units centre at ($centroid_a), B's at ($centroid_b), in regions from the middle and rows"
     }
 
-    # contact column of a region: the most contacts, an odd count so that
-    # sca::strip's centred contact is one of them, kept the end enclosure
-    # from both strip edges; mcon at their pitch over its local interconnect
-    set licon $rule(licon_size)
-    set count [expr {int(floor(($width - 2 * $rule(licon_diff_end) + $rule(licon_space)) / ($licon + $rule(licon_space)) + 1e-9))}]
-    if {$count % 2 == 0} {incr count -1}
-    if {$count < 1} {error "pair finger width $width holds no contact"}
-    set contact_half [expr {($count * $licon + ($count - 1) * $rule(licon_space)) / 2.0}]
-    set li_half [expr {$contact_half + $rule(li_licon_end)}]
-    set mcon_pitch [expr {$rule(mcon_size) + $rule(mcon_space)}]
-    set mcons [expr {int(floor((2 * $li_half + $rule(mcon_space)) / $mcon_pitch + 1e-9))}]
-    set mcon_half [expr {($mcons * $rule(mcon_size) + ($mcons - 1) * $rule(mcon_space)) / 2.0}]
-    set stripe_half [expr {$mcon_half + $rule(met1_mcon_end)}]
-
-    # gate side, from the strip's edge: the poly contacts' row clear of the
-    # diffusion and of the regions' local interconnect, the body line clear
-    # of the stripes
+    set column [sca::region_plan $type $width]
+    dict with column {}
     set sizes [sca::pair_sizes]
     set line [dict get $sizes line]
     set line_pitch [dict get $sizes line_pitch]
-    set half_licon [expr {$licon / 2.0}]
-    set pad_half [expr {$half_licon + $rule(li_licon_end)}]
-    set polycon [expr {$type eq "p" ? $rule(polycon_pdiff) : $rule(polycon_diff)}]
-    set gate_offset [sca::snap_up [expr {max($polycon + $half_licon,
-        $li_half - $width / 2.0 + $rule(li_space) + $pad_half,
-        $stripe_half - $width / 2.0 + $rule(met1_space) + $line / 2.0,
-        $rule(poly_diff) + $pad_half)}]]
     set gate_side [expr {$gate_offset + 2 * $line_pitch + $line / 2.0 + $rule(met1_space) / 2.0}]
 
     # bus side: buses from the strip outward, the stripes just past the last
