@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sca_puf.toml
-CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen
+CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen sca_tail sca_reset sca_inverter
 
 # cells without devices, signed off inside the blocks that use them
 WIRES := sca_ring sca_taprow

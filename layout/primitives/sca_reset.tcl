@@ -1,0 +1,35 @@
+# sca_reset: the comparator's reset switches, four nfet units on one strip
+# that hold sa, qa, qb and sb at vss while clkb is high.
+# Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_reset.tcl
+
+set finger_width 0.42
+set finger_length 0.15
+set drains {sa qa qb sb}
+# metal2 tracks that the comparator runs across the drain stripes
+set tracks 3
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root layout lib bank.tcl]
+set cell sca_reset
+
+drc off
+cellname rename (UNNAMED) $cell
+load $cell
+
+set track_pitch [expr {$sca::rule(via1_size) + 2 * $sca::rule(via1_end) + $sca::rule(met2_space)}]
+set bank [sca::bank n $finger_width $finger_length $drains -bus up \
+    -reach [expr {$tracks * $track_pitch}] -body vss]
+
+# Ports on metal1
+foreach name $drains box [dict get $bank drains] {
+    sca::port $name {*}$box
+}
+sca::port g {*}[dict get $bank gate]
+sca::port vss {*}[dict get $bank body]
+
+set out [file join $root build gds]
+file mkdir $out
+gds write [file join $out $cell.gds]
+sca::pair_report [file join $out $cell.junctions] $cell \
+    [dict get $bank junctions] [dict get $bank fingers] [dict get $bank reach]
+quit -noprompt
