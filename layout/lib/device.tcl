@@ -87,6 +87,24 @@ proc sca::via_m1_m2 {x y {vertical 1}} {
     return $pad
 }
 
+# Contact stack from metal1 to metal3 at (x, y), its via1 as in
+# sca::via_m1_m2 and its via2 step um further along y, or right on it;
+# metal2 covers both. Returns the metal3 pad.
+proc sca::via_m1_m3 {x y {vertical 1} {step 0}} {
+    variable rule
+    lassign [sca::via_m1_m2 $x $y $vertical] x0 y0 x1 y1
+    set half [expr {$rule(via2_size) / 2.0}]
+    set y2 [expr {$y + $step}]
+    set dx [expr {max($half, ($x1 - $x0) / 2.0)}]
+    set reach [expr {$half + $rule(via2_end)}]
+    sca::rect metal2 [expr {$x - $dx}] [expr {min($y0, $y2 - $reach)}] [expr {$x + $dx}] [expr {max($y1, $y2 + $reach)}]
+    sca::rect via2 [expr {$x - $half}] [expr {$y2 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+    set reach [expr {max($half + $rule(met3_via2), $rule(met3_width) / 2.0)}]
+    set pad [list [expr {$x - $reach}] [expr {$y2 - $reach}] [expr {$x + $reach}] [expr {$y2 + $reach}]]
+    sca::rect metal3 {*}$pad
+    return $pad
+}
+
 # Poly contact centred at (x, y) with its poly and local-interconnect pads.
 # The pads are longer along y, where the rules ask for the larger enclosure.
 proc sca::poly_contact {x y} {

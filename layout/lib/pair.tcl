@@ -37,12 +37,6 @@
 source [file join [file dirname [info script]] device.tcl]
 source [file join [file dirname [info script]] tap.tcl]
 
-# Snap up to the manufacturing grid
-proc sca::snap_up {value} {
-    variable rule
-    return [expr {ceil($value / $rule(grid) - 1e-6) * $rule(grid)}]
-}
-
 # Routing sizes of the pair, from the rules
 proc sca::pair_sizes {} {
     variable rule

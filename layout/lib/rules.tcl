@@ -40,6 +40,15 @@ namespace eval sca {
         via1_end        0.03
         met2_space      0.14
 
+        via2_size       0.28
+        via2_end        0.045
+        met3_via2       0.025
+        met3_width      0.3
+        met3_space      0.3
+
+        implant_diff    0.125
+        implant_space   0.38
+
         nwell_diff      0.18
         nwell_ndiff     0.34
         nwell_ptap      0.13
@@ -56,10 +65,18 @@ namespace eval sca {
     # Magic draws via1 as the square that metal1 and metal2 share, the cut
     # and its enclosure (via.1a + 2 * via.4a), and wants both metals to reach
     # via1_end further on two opposite sides (via.5a - via.4a, met2.5 - met2.4).
+    # It draws via2 the same way (via2.1a + 2 * via2.4), with metal2 reaching
+    # via2_end further on two opposite sides and metal3 met3_via2 on all four.
 }
 
 # Round a length to the manufacturing grid.
 proc sca::snap {value} {
     variable rule
     return [expr {round($value / $rule(grid)) * $rule(grid)}]
+}
+
+# Snap up to the manufacturing grid
+proc sca::snap_up {value} {
+    variable rule
+    return [expr {ceil($value / $rule(grid) - 1e-6) * $rule(grid)}]
 }

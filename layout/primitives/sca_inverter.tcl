@@ -16,11 +16,15 @@ load $cell
 
 # The p bank below with vdd at the bottom, the n bank above with vss at the
 # top, their drain stripes facing each other. The n strip keeps the
-# n-diffusion spacing from the p bank's well and its taps the p-tap spacing.
+# n-diffusion spacing from the p bank's well and the implant spacing from
+# its n-taps, which Magic would otherwise join by a sliver of implant; the n
+# bank's taps keep the p-tap spacing from the well.
 set p [sca::bank p $p_width $finger_length {out} -bus up -body vdd]
 set well_top [lindex [dict get $p extent] 3]
+set tap_top [lindex [dict get $p taps] 0 3]
 set n_depth [dict get [sca::bank_plan n $n_width $finger_length 1] bus_depth]
 set n_y [sca::snap_up [expr {max($well_top + $sca::rule(nwell_ndiff),
+                                 $tap_top + 2 * $sca::rule(implant_diff) + $sca::rule(implant_space),
                                  $well_top + $sca::rule(nwell_ptap) + $n_depth)}]]
 set n [sca::bank n $n_width $finger_length {out} -y $n_y -bus down -body vss]
 
