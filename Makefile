@@ -7,7 +7,7 @@ CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_cc
 WIRES := sca_ring sca_taprow
 
 # arrays of the cells above, built from their GDS
-BLOCKS := sca_unit_grid sca_twin_array
+BLOCKS := sca_unit_grid sca_twin_array sca_comparator
 
 # the load that the array study recommends
 LOAD_FINGERS := 64
@@ -39,6 +39,7 @@ build/gds/%.gds: layout/blocks/%.tcl $(wildcard layout/lib/*.tcl)
 
 build/gds/sca_unit_grid.gds: build/gds/sca_unit.gds
 build/gds/sca_twin_array.gds: build/gds/sca_unit.gds build/gds/sca_footer.gds build/gds/sca_load.gds
+build/gds/sca_comparator.gds: build/gds/sca_ccpair.gds build/gds/sca_regen.gds build/gds/sca_tail.gds build/gds/sca_reset.gds build/gds/sca_inverter.gds
 
 netlists: gds
 	signoff extract $(CONFIG) $(CELLS) $(BLOCKS)
