@@ -30,6 +30,14 @@ CELLS = {
                    (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
                    (PFET, ("sa", "sa"), "vdd"): 2, (PFET, ("sb", "sb"), "vdd"): 2},
                   {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
+    "sca_tail": ({(PFET, ("d", "vdd"), "g"): 2, (PFET, ("vdd", "vdd"), "vdd"): 2},
+                 {PFET: (2.0, 0.5)}),
+    "sca_reset": ({(NFET, ("sa", "vss"), "g"): 2, (NFET, ("qa", "vss"), "g"): 2, (NFET, ("qb", "vss"), "g"): 2,
+                   (NFET, ("sb", "vss"), "g"): 2, (NFET, ("vss", "vss"), "vss"): 2},
+                  {NFET: (0.42, 0.15)}),
+    "sca_inverter": ({(NFET, ("out", "vss"), "in"): 2, (NFET, ("vss", "vss"), "vss"): 2,
+                      (PFET, ("out", "vdd"), "in"): 2, (PFET, ("vdd", "vdd"), "vdd"): 2},
+                     {NFET: (0.5, 0.15), PFET: (1.0, 0.15)}),
 }
 
 
@@ -145,6 +153,7 @@ MIRRORED = {
     "sca_latchpair": [("outp", "outn")],
     "sca_latchpair_p": [("outp", "outn")],
     "sca_regen": [("sa", "sb")],
+    "sca_reset": [("sa", "sb"), ("qa", "qb")],
 }
 BALANCE = 0.01
 
