@@ -2,9 +2,8 @@
 # the vertical axis, inside its own p-tap guard ring.
 # Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_comparator.tcl
 
-# space between neighbouring rows of primitives, the implant spacing, and
-# between the regenerative stage and the input pair, where the drain lanes
-# may step sideways
+# space between rows, at least the implant spacing; under the input pair
+# the drain lanes may step sideways
 set row_gap 0.4
 set lane_gap 0.6
 
@@ -80,7 +79,7 @@ lassign [centre [dict get $ports(sca_inverter) in]] in_x
 lassign [centre [dict get $ports(sca_inverter) out]] out_x
 set clock_box [put sca_inverter clock $out_x 0 0 0]
 set a_box [put sca_inverter output_a $in_x $lane_x 0 0]
-set b_box [put sca_inverter output_b $in_x [expr {-$lane_x}] 0 h]
+put sca_inverter output_b $in_x [expr {-$lane_x}] 0 h
 if {[lindex $a_box 0] < [lindex $clock_box 2] + $row_gap} {
     error "output inverter at [lindex $a_box 0] overlaps the clock inverter up to [lindex $clock_box 2]"
 }
@@ -138,8 +137,7 @@ track [pad reset sb] $track(0) [expr {-$sa_lane}]
 track [pad reset qa] $track(1) $lane_x
 track [pad reset qb] $track(2) [expr {-$lane_x}]
 
-# qa and qb lanes: from the latch's columns down past the reset switches into
-# the output inverters' inputs, both the same length
+# qa and qb lanes, both the same length
 set lane_top [expr {max([lindex [pad regen qa] 1], [lindex [pad regen qb] 1]) + $bar}]
 set lane_bottom [expr {[lindex [pad output_a in] 3] - $bar}]
 foreach x [list $lane_x [expr {-$lane_x}]] {

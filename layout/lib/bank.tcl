@@ -21,7 +21,6 @@ source [file join [file dirname [info script]] pair.tcl]
 #   halfspan      from the strip's middle to the inner tap edges
 #   line          height of the gate and body lines, and line_pitch
 #   gate_offset   from the strip's gate-side edge to the gate line's middle
-#   gate_depth    from that edge to the body line's outer edge
 #   bus_depth     from the strip's bus-side edge to the rail's outer edge
 proc sca::bank_plan {type width length units} {
     variable rule
@@ -50,7 +49,6 @@ proc sca::bank_plan {type width length units} {
         sections $sections regions $regions strip_length [sca::snap $strip_length] \
         halfspan [sca::snap_up [expr {$strip_length / 2.0 + $rule(diff_space)}]] \
         line $line line_pitch $line_pitch gate_offset $gate_offset \
-        gate_depth [expr {$gate_offset + $line_pitch + $line / 2.0}] \
         bus_depth [expr {$li_edge + $rule(li_space) + $rule(li_width)}]]]
 }
 

@@ -10,7 +10,8 @@ of MOSFET Subthreshold Operation", section 4.
 Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
-common-centroid pairs, latch pairs and regenerative stage, the twin arrays,
+common-centroid pairs, latch pairs and regenerative stage, its tail, reset
+switches and inverters, the comparator block, the twin arrays,
 the gate-bias cell of the rival, the settling bench with the evaluation
 times, the guard ring and dummy gate checks, the pfet matching run and the
 hand model that sizes the arrays are built so far.
@@ -370,6 +371,80 @@ row ABBA, and `qb`, on A's near gate line, carries 1.8 % more wiring than
 | `sa`, `sb` | sources of the p devices, fed by the input pair's drains |
 | `vdd` | n-well and its tap, gates of the p dummies and isolation pfets |
 | `vss` | n sources, substrate tap, gates of the n dummies |
+
+## Tail, reset switches and inverter
+
+`sca::bank` in `layout/lib/bank.tcl` draws units of one type on one strip,
+each unit two fingers around its own drain, neighbouring units sharing their
+source, with a dummy at both strip ends whose gate, drain and source are on
+the body. A local-interconnect rail joins every source region to the tap
+columns at both strip ends, and each drain's metal1 stripe crosses it. On
+the other side every unit's poly contact sits on the gate line and the
+dummies' on the body line, both a via1 high so that a block reaches them
+from metal2. The three cells below are banks, and each writes a junction
+report like the pair cells.
+
+| Cell | Devices | Ports | Size | Junction of each drain |
+|---|---|---|---|---|
+| `sca_tail` | one pfet unit, W 2 um L 0.5 um, in its own n-well | `d g vdd` | 4.89 by 3.35 um | `d` 0.56 um2 |
+| `sca_reset` | four nfet units, W 0.42 um L 0.15 um, drains `sa qa qb sb` from left to right | `sa qa qb sb g vss` | 5.71 by 2.915 um | 0.1176 um2 each |
+| `sca_inverter` | an nfet unit, W 0.5 um L 0.15 um, under a pfet unit, W 1 um L 0.15 um | `in out vdd vss` | 3.71 by 4.285 um | `out` 0.42 um2 |
+
+The sizes are from make gds of this change. The reset strip is mirror
+symmetric, so `sa` and `sb`, and `qa` and `qb`, carry equal junctions and
+wiring (0.38 and 0.41 fF, make all of this change). The inverter's n strip
+keeps the implant spacing of 0.38 um from the n-taps under it, since Magic
+joined the two implants by a sliver narrower than the rule when they stood
+closer. As in the pair cells, the extracted netlists carry the body's
+junction a second time on the first dummy.
+
+## Comparator
+
+`sca_comparator` is the strong-arm latch of `cells/sca_comparator.spice`:
+the input pair `sca_ccpair` on the tail `sca_tail`, the regenerative stage
+`sca_regen`, the reset switches `sca_reset` on `sa`, `qa`, `qb` and `sb`,
+the clock inverter that makes `clkb`, and an output inverter on each of `qa`
+and `qb`. While `clk` is low the tail is off and the reset switches hold the
+internal nodes at `vss`, so `outp` and `outn` are high.
+
+The generator `layout/blocks/sca_comparator.tcl` reads the built primitives
+and places them from their boxes and ports in the cell
+`sca_comparator_core`, mirror symmetric about the vertical axis: from the top
+the tail, the pair, the latch, the reset switches and a row of the three
+inverters, the clock inverter's output on the axis. The core sits as
+instance `core` in a closed p-tap ring. The pair's drain columns run down as
+`sa` and `sb` lanes past the latch to the reset switches, the latch's `qa`
+and `qb` columns down past them into the output inverters, and three metal2
+tracks across the reset switches' drains join the four lanes, each track as
+long as its mirror. `clkb` climbs a metal3 spine on the axis to the reset
+switches' gate and the tail's gate, and two metal3 trunks carry `vdd`. The
+input routes leave the pair's gate columns at one height in metal2, mirror
+images of each other, to `ina` on the left edge and `inb` on the right.
+
+The figures below are from make all of this change, and signoff run with
+`--only drc,lvs,pex` of this change finds it clean in DRC and LVS, with 82
+devices.
+
+| Figure | Value |
+|---|---|
+| size | 14.78 by 35.395 um, 523.14 um2 |
+| wiring on `ina`, `inb` | 8.15 fF, 8.14 fF |
+| wiring on `sa`, `sb` | 21.82 fF, 21.79 fF |
+| wiring on `qa`, `qb` | 20.89 fF, 20.93 fF |
+
+`tests/test_comparator.py` holds each of these pairs within 1 % of each
+other. The generator also builds, and passes DRC, LVS and extraction, with
+the input pair at the minimum size of the planned input-pair fault (W 0.42
+um, L 0.15 um, rows AB and BA), 476.43 um2. The offset, decision and
+kickback benches are not written yet.
+
+| Port | Function |
+|---|---|
+| `ina`, `inb` | inputs, on the left and the right edge |
+| `clk` | clock, high to decide |
+| `outp`, `outn` | outputs, both high in reset |
+| `vdd` | supply |
+| `vss` | the ring, every primitive's substrate tap |
 
 ## Twin arrays
 
