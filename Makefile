@@ -1,13 +1,13 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sca_puf.toml
-CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen
+CELLS := sca_unit sca_footer sca_load sca_bias sca_ccpair sca_ccpair_half sca_ccpair_n sca_latchpair sca_latchpair_p sca_regen sca_tail sca_reset sca_inverter
 
 # cells without devices, signed off inside the blocks that use them
 WIRES := sca_ring sca_taprow
 
 # arrays of the cells above, built from their GDS
-BLOCKS := sca_unit_grid sca_twin_array
+BLOCKS := sca_unit_grid sca_twin_array sca_comparator
 
 # the load that the array study recommends
 LOAD_FINGERS := 64
@@ -39,6 +39,7 @@ build/gds/%.gds: layout/blocks/%.tcl $(wildcard layout/lib/*.tcl)
 
 build/gds/sca_unit_grid.gds: build/gds/sca_unit.gds
 build/gds/sca_twin_array.gds: build/gds/sca_unit.gds build/gds/sca_footer.gds build/gds/sca_load.gds
+build/gds/sca_comparator.gds: build/gds/sca_ccpair.gds build/gds/sca_regen.gds build/gds/sca_tail.gds build/gds/sca_reset.gds build/gds/sca_inverter.gds
 
 netlists: gds
 	signoff extract $(CONFIG) $(CELLS) $(BLOCKS)
