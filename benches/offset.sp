@@ -34,7 +34,7 @@ repeat $steps
   alterparam trial = $trial
   reset
   option gmin=1e-15 abstol=1e-12
-  tran 50p 4n
+  tran 50p 5.2n
   let p = v(outp)[length(v(outp)) - 1]
   let n = v(outn)[length(v(outn)) - 1]
   let supply = v(vdd)[length(v(vdd)) - 1]

@@ -96,13 +96,27 @@ def test_missing_log_fails(tmp_path):
     ("trial -0.0128", "trial -0.0127", "not the middle"),
     ("offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 0 outn 1.8", "not the middle"),
     ("offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 1.8 outn 1.8", "decided nothing"),
-    ("offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 1.5 outn 0", "decided nothing"),
+    ("offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 1.34 outn 0", "decided nothing"),
+    ("offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 1.8 outn 0.46", "decided nothing"),
+    ("offset step 8 trial -0.0024 outp 0 outn 1.8", "offset step 8 trial -0.0024 outp 0.46 outn 1.8", "decided nothing"),
     ("offset search", "Error: offset search", "ngspice"),
 ])
 def test_garbled_log_fails(old, new, says, tmp_path):
     run, figures = search(edited(tmp_path, old, new))
     assert run.returncode != 0 and not figures
     assert says in run.stderr
+
+
+# a decision just inside both bounds, of either sign
+def test_late_decisions_count(tmp_path):
+    path = edited(tmp_path, "offset step 9 trial -0.002 outp 1.8 outn 0", "offset step 9 trial -0.002 outp 1.36 outn 0.44")
+    text = path.read_text()
+    old = "offset step 8 trial -0.0024 outp 0 outn 1.8"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "offset step 8 trial -0.0024 outp 0.44 outn 1.36"))
+    run, figures = search(path)
+    assert run.returncode == 0, run.stderr
+    assert figures == {"vos_mv": -2.35}
 
 
 def test_log_without_search_fails(tmp_path):
