@@ -193,7 +193,7 @@ def test_magic_without_result_fails(clean, tmp_path):
 
 @pytest.mark.parametrize("cell, strips", [
     ("sca_ccpair", 2), ("sca_ccpair_half", 2), ("sca_ccpair_n", 2),
-    ("sca_latchpair", 2), ("sca_latchpair_p", 2), ("sca_regen", 3),
+    ("sca_latchpair", 2), ("sca_latchpair_p", 2), ("sca_regen", 4),
 ])
 def test_pair_cells_end_in_dummies(cell, strips):
     layout = ROOT / "build" / "gds" / f"{cell}.gds"

@@ -26,7 +26,7 @@ CELLS = {
                       {NFET: (1.0, 0.15)}),
     "sca_latchpair_p": ({(PFET, ("outp", "s"), "outn"): 4, (PFET, ("outn", "s"), "outp"): 4, (PFET, ("s", "s"), "body"): 4},
                         {PFET: (1.0, 0.15)}),
-    "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 2,
+    "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 4,
                    (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
                    (PFET, ("sa", "sa"), "vdd"): 2, (PFET, ("sb", "sb"), "vdd"): 2},
                   {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
@@ -165,8 +165,6 @@ def test_mirrored_nets_carry_equal_wiring(cell, first, second):
     assert unbalance(totals, first, second) <= BALANCE, (totals[first], totals[second])
 
 
-@pytest.mark.xfail(strict=True, reason="the n strip of sca_regen is one row ABBA, whose near gate line is A's, "
-                   "on qb: qa 16.28 fF against qb 16.57 fF")
 def test_regen_outputs_carry_equal_wiring():
     totals = wiring(ROOT / "build" / "extracted" / "sca_regen.spice")
     assert unbalance(totals, "qa", "qb") <= BALANCE, (totals["qa"], totals["qb"])

@@ -31,7 +31,8 @@
 # bus on the body net end on it. Joining columns of metal1 stand outside the
 # taps: A's gate innermost on the left and B's on the right, where the gate
 # lines end, then the other bus nets (da left, db right, s on both sides, sa
-# left, sb right), each net in one column however many pieces it has.
+# left, sb right), each net in one column however many pieces it has, and
+# each column as long as the one in its place on the other side.
 # Source after nothing; it sources device.tcl and tap.tcl.
 
 source [file join [file dirname [info script]] device.tcl]
@@ -472,8 +473,7 @@ proc sca::pair {type width length pattern mode nets args} {
     }
 
     # joining columns with a via1 on every bus of their net
-    set column_boxes [dict create]
-    set least [sca::snap_up [expr {$rule(met1_area) / $column}]]
+    set spans {}
     foreach entry $columns {
         lassign $entry net x0 x1
         set low {}
@@ -486,8 +486,26 @@ proc sca::pair {type width length pattern mode nets args} {
                 sca::rect via1 $x0 [expr {$yc - $via_half}] $x1 [expr {$yc + $via_half}]
             }
         }
-        set y0 [tcl::mathfunc::min {*}$low]
-        set y1 [tcl::mathfunc::max {*}$high]
+        lappend spans [list [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
+    }
+
+    # Each column spans as far as the column in its place on the other side,
+    # so that the columns of A's and B's nets are mirror images even where the
+    # rows put their pieces at different heights.
+    set count [llength $left]
+    for {set index 0} {$index < min($count, [llength $right])} {incr index} {
+        lassign [lindex $spans $index] low_left high_left
+        lassign [lindex $spans [expr {$count + $index}]] low_right high_right
+        set span [list [expr {min($low_left, $low_right)}] [expr {max($high_left, $high_right)}]]
+        lset spans $index $span
+        lset spans [expr {$count + $index}] $span
+    }
+
+    set column_boxes [dict create]
+    set least [sca::snap_up [expr {$rule(met1_area) / $column}]]
+    foreach entry $columns span $spans {
+        lassign $entry net x0 x1
+        lassign $span y0 y1
         if {$y1 - $y0 < $least} {
             set middle [expr {($y0 + $y1) / 2.0}]
             set y0 [sca::snap [expr {$middle - $least / 2.0}]]

@@ -1,12 +1,13 @@
 # sca_regen: the comparator's regenerative stage, two cross-coupled
-# inverters drawn as two matched pairs: an n strip with common source vss and
-# two p strips with split sources sa and sb, gates on the other side's drain.
-# The p rows AB and BA put one end dummy on each of sa and sb.
+# inverters drawn as two matched pairs: two n strips with common source vss
+# and two p strips with split sources sa and sb, gates on the other side's
+# drain. In the rows AB and BA, A and B take turns as the near device, and
+# the p rows put one end dummy on each of sa and sb.
 # Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_regen.tcl
 
 set n_width 1.0
 set n_length 0.15
-set n_pattern {ABBA}
+set n_pattern {AB BA}
 set p_width 1.0
 set p_length 0.15
 set p_pattern {AB BA}
@@ -20,16 +21,20 @@ cellname rename (UNNAMED) $cell
 load $cell
 
 # Both pairs share their taps' places, so that the qa and qb columns of the
-# two stand in one line. The p pair lies above, its gate lines facing the n
-# pair's, with B's gate line and bus nearer its strip where the n pair has
-# A's, so that qa and qb meet the same lines and columns of the same length.
+# two stand in one line. Each pair has its buses between its two strips and
+# its gate lines outside them. The p pair lies above, its lower gate lines
+# facing the n pair's upper ones, with A's gate line nearer its strip where
+# the n pair has B's. The cell's lowest line is then qa's and its highest
+# qb's. Of the four choices of near devices this one left the comparator the
+# least offset, since there the reset switches' gate lies below the cell and
+# the input pair's tail above it.
 set halfspan [expr {max([dict get [sca::pair_plan n $n_width $n_length $n_pattern common] halfspan],
                         [dict get [sca::pair_plan p $p_width $p_length $p_pattern split] halfspan])}]
 set n [sca::pair n $n_width $n_length $n_pattern common \
-    {da qa db qb ga qb gb qa s vss body vss} -halfspan $halfspan]
+    {da qa db qb ga qb gb qa s vss body vss} -halfspan $halfspan -first down -near A]
 set p [sca::pair p $p_width $p_length $p_pattern split \
     {da qa db qb ga qb gb qa sa sa sb sb body vdd} \
-    -y [lindex [dict get $n extent] 3] -first down -near B -halfspan $halfspan]
+    -y [lindex [dict get $n extent] 3] -first down -near A -halfspan $halfspan]
 
 # qa and qb: each the n pair's column up to the p pair's
 foreach net {qa qb} {

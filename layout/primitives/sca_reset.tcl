@@ -1,12 +1,14 @@
 # sca_reset: the comparator's reset switches, four nfet units on one strip
-# that hold sa, qa, qb and sb at vss while clkb is high.
+# that hold sa, qa, qb and sb at vss while clkb is high. qb stands left of
+# qa, on the side of the latch's qb column, so that the comparator runs
+# both to their lanes outward on one track without crossing.
 # Run with Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> sca_reset.tcl
 
 set finger_width 0.42
 set finger_length 0.15
-set drains {sa qa qb sb}
+set drains {sa qb qa sb}
 # metal2 tracks that the comparator runs across the drain stripes
-set tracks 3
+set tracks 2
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib bank.tcl]
@@ -20,9 +22,9 @@ set track_pitch [expr {$sca::rule(via1_size) + 2 * $sca::rule(via1_end) + $sca::
 set bank [sca::bank n $finger_width $finger_length $drains -bus up \
     -reach [expr {$tracks * $track_pitch}] -body vss]
 
-# Ports on metal1
-foreach name $drains box [dict get $bank drains] {
-    sca::port $name {*}$box
+# Ports on metal1, in the schematic's order
+foreach name {sa qa qb sb} {
+    sca::port $name {*}[lindex [dict get $bank drains] [lsearch -exact $drains $name]]
 }
 sca::port g {*}[dict get $bank gate]
 sca::port vss {*}[dict get $bank body]
