@@ -66,20 +66,49 @@ def junctions(found):
     return result
 
 
-def wiring(path):
-    """Extracted capacitance on each net, in F, summed over every capacitor line."""
+def capacitors(path):
+    """Capacitor lines of an extracted netlist as (net, net, F)."""
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: run make netlists")
-    result = {}
+    found = []
     for line in path.read_text().splitlines():
         if line[:1] not in ("C", "c"):
             continue
         words = line.split()
         if len(words) != 4:
             raise ValueError(f"unparsed capacitor line in {path}: {line}")
-        value = float(words[3])
-        for net in words[1:3]:
+        found.append((words[1], words[2], float(words[3])))
+    return found
+
+
+def wiring(path):
+    """Extracted capacitance on each net, in F, summed over every capacitor line."""
+    result = {}
+    for first, second, value in capacitors(path):
+        for net in (first, second):
             result[net] = result.get(net, 0.0) + value
+    return result
+
+
+def couplings(path):
+    """Extracted capacitance between each two nets, in F, keyed by the sorted pair."""
+    result = {}
+    for first, second, value in capacitors(path):
+        key = tuple(sorted((first, second)))
+        result[key] = result.get(key, 0.0) + value
+    return result
+
+
+def mirror_differences(found, mirror):
+    """Difference in F between each coupling and its mirror image's, keyed by
+    both pairs of nets; mirror maps a net to its image, and any other net is
+    its own image."""
+    image = lambda net: mirror.get(net, net)
+    result = {}
+    for key, value in found.items():
+        other = tuple(sorted(image(net) for net in key))
+        if other != key and (other, key) not in result:
+            result[key, other] = abs(value - found.get(other, 0.0))
     return result
 
 

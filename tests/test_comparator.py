@@ -4,7 +4,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
-from netlists import transistors, unbalance, wiring
+from netlists import couplings, mirror_differences, transistors, unbalance, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -26,8 +26,16 @@ TOPOLOGY = {
 }
 
 # Each 1 % of capacitance between the inputs gives 6 to 9 mV of offset
-# through the input pair's kick (architecture, Comparator)
-BALANCE = 0.01
+# through the input pair's kick (architecture, Comparator). The drawn block
+# holds each pair within 0.06 %.
+BALANCE = 0.002
+
+# Each mirrored pair of nets, and the most that a coupling of one may differ
+# from its mirror image's. The latch nodes move the offset by 5 to 10 mV a
+# femtofarad of such a difference, the inputs by about 6 mV; the drawn block
+# reaches 0.066 fF.
+MIRROR = {"ina": "inb", "inb": "ina", "sa": "sb", "sb": "sa", "qa": "qb", "qb": "qa", "outp": "outn", "outn": "outp"}
+COUPLING_SPREAD = 0.1e-15
 
 
 def subcircuit(path, name):
@@ -79,14 +87,50 @@ def test_extraction_keeps_every_device():
     found = Counter((model, tuple(sorted((drain, source))), gate, body, values["w"], values["l"])
                     for drain, gate, source, body, model, values in transistors(EXTRACTED, MODELS))
     expected = flattened()
-    assert sum(expected.values()) == 82
+    assert sum(expected.values()) == 84
     assert found == expected
 
 
-@pytest.mark.parametrize("first, second", [("ina", "inb"), ("sa", "sb"), ("qa", "qb")])
+@pytest.mark.parametrize("first, second", [("ina", "inb"), ("sa", "sb"), ("qa", "qb"), ("outp", "outn")])
 def test_mirrored_nets_carry_equal_wiring(first, second):
     totals = wiring(EXTRACTED)
     assert unbalance(totals, first, second) <= BALANCE, (totals[first], totals[second])
+
+
+def test_mirrored_couplings_agree():
+    found = couplings(EXTRACTED)
+    assert any(net in MIRROR for key in found for net in key), "no coupling of a mirrored net"
+    spread = {f"{' '.join(key)} / {' '.join(other)}": difference
+              for (key, other), difference in mirror_differences(found, MIRROR).items()
+              if difference > COUPLING_SPREAD}
+    assert not spread, spread
+
+
+@pytest.mark.parametrize("first, second, agree", [
+    ("1e-16", "1.99e-16", True), ("1.99e-16", "1e-16", True),
+    ("1e-16", "2.01e-16", False), ("2.01e-16", "1e-16", False),
+])
+def test_coupling_spread_near_the_bar(first, second, agree, tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(f".subckt comparator qa qb clkb\nC0 qa clkb {first}\nC1 qb clkb {second}\n.ends\n")
+    differences = mirror_differences(couplings(netlist), MIRROR)
+    assert list(differences) == [(("clkb", "qa"), ("clkb", "qb"))]
+    assert (max(differences.values()) <= COUPLING_SPREAD) == agree
+
+
+def test_coupling_without_its_mirror_counts_in_full(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(".subckt comparator qa qb tail\nC0 qa tail 1.5e-16\n.ends\n")
+    assert mirror_differences(couplings(netlist), MIRROR) == {(("qa", "tail"), ("qb", "tail")): 1.5e-16}
+
+
+def test_garbled_or_missing_netlist_fails(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text("C0 qa clkb one\n")
+    with pytest.raises(ValueError):
+        couplings(netlist)
+    with pytest.raises(FileNotFoundError):
+        couplings(tmp_path / "absent.spice")
 
 
 def test_core_sits_in_its_ring():
@@ -95,10 +139,10 @@ def test_core_sits_in_its_ring():
     assert (run.returncode, run.stdout.strip()) == (0, "ring: closed p-tap ring around core")
 
 
-# the pair's two rows, the latch's three strips, the tail, the reset
+# the pair's two rows, the latch's four strips, the tail, the reset
 # switches and two strips in each of the three inverters
 @pytest.mark.parametrize("cell, strips", [
-    ("sca_comparator", 13), ("sca_tail", 1), ("sca_reset", 1), ("sca_inverter", 2),
+    ("sca_comparator", 14), ("sca_tail", 1), ("sca_reset", 1), ("sca_inverter", 2),
 ])
 def test_every_strip_ends_in_dummies(cell, strips):
     layout = ROOT / "build" / "gds" / f"{cell}.gds"

@@ -5,7 +5,7 @@
 # space between rows, at least the implant spacing; under the input pair
 # the drain lanes may step sideways
 set row_gap 0.4
-set lane_gap 0.6
+set lane_gap 1.2
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib tile.tcl]
@@ -73,8 +73,11 @@ cellname rename (UNNAMED) $core_cell
 load $core_cell
 
 # Inverters in one row: the clock inverter's output on the axis, the output
-# inverters mirrored, each input under the lane of its latch node
-lassign [centre [dict get $ports(sca_regen) qa]] lane_x
+# inverters mirrored, each input under the lane of its latch node. The lanes
+# pass the reset switches outside their body line.
+lassign [centre [dict get $ports(sca_regen) qa]] column_x
+lassign [dict get $ports(sca_reset) vss] reset_x0 reset_y0 reset_x1
+set lane_x [sca::snap_up [expr {max($column_x, $reset_x1 + $space + $via_half)}]]
 lassign [centre [dict get $ports(sca_inverter) in]] in_x
 lassign [centre [dict get $ports(sca_inverter) out]] out_x
 set clock_box [put sca_inverter clock $out_x 0 0 0]
@@ -110,20 +113,27 @@ sca::rect metal1 $x0 $bar_low $x1 $y0
 # Supply trunks in metal3, beyond the pair, the tail and the drain lanes
 lassign [pad pair da] da_x0 da_y0 da_x1 da_y1
 set da_x [expr {($da_x0 + $da_x1) / 2.0}]
-set sa_lane [expr {min($da_x, [lindex $regen_box 0] - $space - $via_half)}]
+
+# sa and sb lanes outside the latch and the qa and qb lanes
+set sa_lane [expr {min($da_x, [lindex $regen_box 0] - $space - $via_half, -$lane_x - $via_half - $space - $via_end)}]
 set widest [expr {max([lindex $pair_box 2], [lindex $tail_box 2], -$sa_lane + $via_half)}]
 set trunk_x [sca::snap_up [expr {$widest + $space + $via_end}]]
 
-# Reset drains: three metal2 tracks across the stripes from the top, sa and
-# sb on the first, qa on the second, qb on the third; each runs the same
-# length to its lane, so the tracks cross the same stripes on either side
+# Reset drains: two metal2 tracks across the stripes from the top, sa and
+# sb on the first, qa and qb on the second, each from its stripe outward to
+# its lane, so that mirrored nets cross mirrored stripes
 set track_pitch [expr {2 * $via_end + $sca::rule(met2_space)}]
 set stripe_top [lindex [pad reset sa] 3]
-foreach k {0 1 2} {
+foreach k {0 1} {
     set track($k) [expr {$stripe_top - $via_end - $k * $track_pitch}]
 }
-if {$track(2) - $via_end < [lindex [pad reset sa] 1]} {
-    error "the reset stripes are too short for three tracks"
+if {$track(1) - $via_end < [lindex [pad reset sa] 1]} {
+    error "the reset stripes are too short for two tracks"
+}
+lassign [centre [pad reset qa]] reset_qa_x
+lassign [centre [pad reset qb]] reset_qb_x
+if {$reset_qb_x >= 0 || $reset_qa_x <= 0 || $lane_x <= 0} {
+    error "the reset switches' qa and qb and the latch's qa column are not on the sides that the lanes take"
 }
 proc track {stripe y to} {
     lassign [centre $stripe] x
@@ -135,13 +145,18 @@ proc track {stripe y to} {
 track [pad reset sa] $track(0) $sa_lane
 track [pad reset sb] $track(0) [expr {-$sa_lane}]
 track [pad reset qa] $track(1) $lane_x
-track [pad reset qb] $track(2) [expr {-$lane_x}]
+track [pad reset qb] $track(1) [expr {-$lane_x}]
 
-# qa and qb lanes, both the same length
+# qa and qb lanes, both the same length, each with a step out from the
+# latch's column at its foot
 set lane_top [expr {max([lindex [pad regen qa] 1], [lindex [pad regen qb] 1]) + $bar}]
 set lane_bottom [expr {[lindex [pad output_a in] 3] - $bar}]
-foreach x [list $lane_x [expr {-$lane_x}]] {
+foreach side {1 -1} {
+    set x [expr {$side * $lane_x}]
+    set column [expr {$side * $column_x}]
     sca::rect metal1 [expr {$x - $via_half}] $lane_bottom [expr {$x + $via_half}] $lane_top
+    sca::rect metal1 [expr {min($x, $column) - $via_half}] [expr {$lane_top - $bar}] \
+        [expr {max($x, $column) + $via_half}] $lane_top
 }
 
 # sa and sb lanes: the pair's drain columns down to the first track, with a
@@ -250,6 +265,15 @@ lassign [pad clock vss] x0 y0 x1 y1
 set stub_x [expr {($x1 - $x0) / 4.0}]
 foreach x [list [expr {-$stub_x}] $stub_x] {
     sca::rect metal1 [expr {$x - $via_half}] $y1 [expr {$x + $via_half}] [lindex [pad reset vss] 1]
+}
+
+# clk: the clock inverter's input column copied on the other side of the
+# axis and joined to both gate lines, so that the output inverters' inputs
+# and the lanes see clk alike
+lassign [pad clock in] x0 y0 x1 y1
+sca::rect metal1 [expr {-$x1}] $y0 [expr {-$x0}] $y1
+foreach y [list $y0 [expr {$y1 - $bar}]] {
+    sca::rect metal1 0 $y [expr {-$x0}] [expr {$y + $bar}]
 }
 
 # clkb: the clock inverter's output up a metal3 spine on the axis to the

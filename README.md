@@ -253,7 +253,8 @@ metal1 stripe to four metal2 buses, and every unit's gate the same local
 interconnect to three metal1 lines; each row has a near device, A and B by
 turns, so that over two rows A and B see the same wiring. Tap columns beside
 the strip ends carry the body, and the nets' joining columns stand outside
-them. The procedure refuses an empty pattern, a letter other than A and B and
+them, each as long as the column in its place on the other side, so that
+the columns are mirror images of each other. The procedure refuses an empty pattern, a letter other than A and B and
 a pattern whose A and B units do not share a centroid in x and y.
 `sca::pair_cell` draws a cell that holds one pair, with a port on the first
 joining column of each net and on the body line, and writes its GDS and its
@@ -278,9 +279,9 @@ The extracted wiring is from make all of this change.
 
 | Cell | Junction of `da`, `db` | Junction of `s` | Wiring of `da`, `db` | Wiring of `ga`, `gb` |
 |---|---|---|---|---|
-| `sca_ccpair` | 2.24 um2 each | 7.88 um2 | 11.34 fF each | 7.37 fF each |
-| `sca_ccpair_half` | 1.12 um2 each | 5.64 um2 | 7.97 fF each | 4.59 fF each |
-| `sca_ccpair_n` | 0.56 um2 each | 2.82 um2 | 6.60 fF each | 3.08 fF each |
+| `sca_ccpair` | 2.24 um2 each | 7.88 um2 | 11.49 fF each | 7.55 fF each |
+| `sca_ccpair_half` | 1.12 um2 each | 5.64 um2 | 8.12 fF each | 4.77 fF each |
+| `sca_ccpair_n` | 0.56 um2 each | 2.82 um2 | 6.75 fF each | 3.26 fF each |
 
 The pair tests hold each pair of mirrored nets within 1 % of each other. A
 single row is unbalanced, since the near device's gate line runs next to the
@@ -316,8 +317,8 @@ pfet_01v8, in its own n-well with its n-tap. Both cells measure 5.65 by
 7.79 um, 44.01 um2, in make gds of this change. They are narrower than
 `sca_ccpair_n` because each cross-coupled net needs only one joining column.
 Each output carries 0.56 um2 of junction and `s` 2.82 um2. The extracted
-wiring, from make all of this change, is 9.02 fF on each output of
-`sca_latchpair` and 9.03 fF on each output of `sca_latchpair_p`.
+wiring, from make all of this change, is 9.13 fF on each output of
+`sca_latchpair` and 9.14 fF on each output of `sca_latchpair_p`.
 
 In the one row ABBA of the change that added them, the cells measured
 28.19 um2, with 5.96 fF on `outp` and 6.24 fF on `outn` in the nfet pair.
@@ -334,12 +335,14 @@ between the outputs, which would otherwise become offset of the latch.
 ## Regenerative stage
 
 `sca_regen` is the comparator's regenerative stage, two cross-coupled
-inverters drawn with `sca::pair` as an n strip and two p strips. The n strip
-holds `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`, gate `qa`) on the
-common source `vss` in the row ABBA. The p strips hold `xpa` (drain `qa`,
-gate `qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`) in the
-rows AB and BA, and the lower one's gate lines face the n strip's. Each
-device has 4 fingers of W 1 um and L 0.15 um, the generator's starting sizes.
+inverters drawn with `sca::pair` as two n strips and two p strips. The n
+strips hold `xna` (drain `qa`, gate `qb`) and `xnb` (drain `qb`, gate `qa`) on
+the common source `vss` in the rows AB and BA. The p strips hold `xpa` (drain
+`qa`, gate `qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`)
+in the rows AB and BA. Each pair has its buses between its strips and its
+gate lines outside them, and the lower p strip's gate lines face the upper n
+strip's. Each device has 4 fingers of W 1 um and L 0.15 um, the generator's
+starting sizes.
 Off pfets with their gate on `vdd` part `sa` from `sb` where an A unit meets
 a B unit, and every strip begins and ends with a dummy, so each p row has one
 end dummy on `sa` and one on `sb`. One metal1 column on each side joins `qa`
@@ -349,21 +352,26 @@ cell carries its own substrate tap and the n-tap of its p strips' n-well.
 A single p row ABBA put both p dummies on `sa`, which then carried twice the
 junction of `sb`, in 64.1 um2, and such an imbalance becomes offset in the
 comparator. The rows AB and BA cost a third strip and balance the sources.
-The size and junctions below are from make gds of this change and the
-wiring from signoff run of this change.
+The n strip was the one row ABBA at first, 7.37 by 11.755 um, 86.6 um2, and
+`qb`, on A's near gate line, carried 16.57 fF against 16.28 fF on `qa`, and
+5.13 fF to `vss` against 4.81 fF. In the rows AB and BA, A and B take turns
+as the near device there too. The cell's lowest gate line is then `qa`'s
+and its highest `qb`'s, whichever near devices are chosen; the generator's
+choice left the comparator the least offset, with the reset switches'
+`clkb` below the cell and the input pair's tail above it. The size and
+junctions below are from make gds of this change and the wiring from make
+all of this change.
 
 | Figure | Value |
 |---|---|
-| size | 7.37 by 11.755 um, 86.6 um2 |
+| size | 6.08 by 15.72 um, 95.6 um2 |
 | junction on `sa`, `sb` | 1.69 um2 each |
 | junction on `qa`, `qb` | 1.12 um2 each |
-| wiring on `qa`, `qb` | 16.28 fF, 16.57 fF |
-| wiring on `sa`, `sb` | 7.29 fF, 7.25 fF |
+| wiring on `qa`, `qb` | 18.09 fF each |
+| wiring on `sa`, `sb` | 7.19 fF, 7.22 fF |
 
-The extracted netlist carries the junction of all of `sa` and of all of
-`sb` a second time on the first dummy of each. The n strip is still the one
-row ABBA, and `qb`, on A's near gate line, carries 1.8 % more wiring than
-`qa`. The pair tests list this as an expected failure.
+The extracted netlist carries the junction of all of `sa`, of all of `sb`
+and of all of `vss` a second time on the first dummy of each.
 
 | Port | Function |
 |---|---|
@@ -387,12 +395,14 @@ report like the pair cells.
 | Cell | Devices | Ports | Size | Junction of each drain |
 |---|---|---|---|---|
 | `sca_tail` | one pfet unit, W 2 um L 0.5 um, in its own n-well | `d g vdd` | 4.89 by 3.35 um | `d` 0.56 um2 |
-| `sca_reset` | four nfet units, W 0.42 um L 0.15 um, drains `sa qa qb sb` from left to right | `sa qa qb sb g vss` | 5.71 by 2.915 um | 0.1176 um2 each |
+| `sca_reset` | four nfet units, W 0.42 um L 0.15 um, drains `sa qb qa sb` from left to right | `sa qa qb sb g vss` | 5.71 by 2.455 um | 0.1176 um2 each |
 | `sca_inverter` | an nfet unit, W 0.5 um L 0.15 um, under a pfet unit, W 1 um L 0.15 um | `in out vdd vss` | 3.71 by 4.285 um | `out` 0.42 um2 |
 
 The sizes are from make gds of this change. The reset strip is mirror
 symmetric, so `sa` and `sb`, and `qa` and `qb`, carry equal junctions and
-wiring (0.38 and 0.41 fF, make all of this change). The inverter's n strip
+wiring (0.33 and 0.35 fF, make all of this change). `qb` stands left of
+`qa`, on the side of the latch's `qb` column, so that the comparator runs
+both outward to their lanes on one track. The inverter's n strip
 keeps the implant spacing of 0.38 um from the n-taps under it, since Magic
 joined the two implants by a sliver narrower than the rule when they stood
 closer. As in the pair cells, the extracted netlists carry the body's
@@ -414,29 +424,54 @@ the tail, the pair, the latch, the reset switches and a row of the three
 inverters, the clock inverter's output on the axis. The core sits as
 instance `core` in a closed p-tap ring. The pair's drain columns run down as
 `sa` and `sb` lanes past the latch to the reset switches, the latch's `qa`
-and `qb` columns down past them into the output inverters, and three metal2
-tracks across the reset switches' drains join the four lanes, each track as
-long as its mirror. `clkb` climbs a metal3 spine on the axis to the reset
-switches' gate and the tail's gate, and two metal3 trunks carry `vdd`. The
-input routes leave the pair's gate columns at one height in metal2, mirror
-images of each other, to `ina` on the left edge and `inb` on the right.
+and `qb` columns step out past the reset switches' body line and run down
+into the output inverters, and two metal2 tracks across the reset switches'
+drains join the four lanes: `sa` and `sb` on the first, `qa` and `qb` on the
+second, each from its drain outward, so that each crosses its mirror's
+neighbours. `clkb` climbs a metal3 spine on the axis to the reset switches'
+gate and the tail's gate, and two metal3 trunks carry `vdd`. The clock
+inverter's input column has a copy on `clk` on the other side of the axis,
+so that both output inverters and both lanes see `clk` alike. The input
+routes leave the pair's gate columns at one height in metal2, mirror images
+of each other, to `ina` on the left edge and `inb` on the right. Every
+layer of the block is its own mirror image except the pairs' mcon and via1
+cuts and the ends of their gate lines.
 
 The figures below are from make all of this change, and signoff run with
-`--only drc,lvs,pex` of this change finds it clean in DRC and LVS, with 82
-devices.
+`--only drc,lvs,pex` of this change finds it clean in DRC, LVS and PEX,
+with 84 devices.
 
 | Figure | Value |
 |---|---|
-| size | 14.78 by 35.395 um, 523.14 um2 |
-| wiring on `ina`, `inb` | 8.15 fF, 8.14 fF |
-| wiring on `sa`, `sb` | 21.82 fF, 21.79 fF |
-| wiring on `qa`, `qb` | 20.89 fF, 20.93 fF |
+| size | 14.78 by 39.5 um, 583.81 um2 |
+| wiring on `ina`, `inb` | 8.33 fF, 8.32 fF |
+| wiring on `sa`, `sb` | 22.24 fF, 22.22 fF |
+| wiring on `qa`, `qb` | 22.26 fF, 22.25 fF |
 
-`tests/test_comparator.py` holds each of these pairs within 1 % of each
-other. The generator also builds, and passes DRC, LVS and extraction, with
-the input pair at the minimum size of the planned input-pair fault (W 0.42
-um, L 0.15 um, rows AB and BA), 476.43 um2. The offset, decision and
-kickback benches are not written yet.
+`tests/test_comparator.py` holds each of these pairs, and `outp` and
+`outn`, within 0.2 % of each other, and each coupling of `ina`, `inb`, `sa`,
+`sb`, `qa`, `qb`, `outp` or `outn` within 0.1 fF of its mirror image's. The
+largest differences left are about 0.066 fF: `inb` to the tail against
+`ina`, `qa` to `clkb` against `qb` (the lowest gate line of the latch is
+`qa`'s, nearest the reset switches' gate), and `sb` to the tail and `sa` to
+`vss` against their mirrors. The offset bench `benches/offset.sp`, run
+through `benches/run_deck` on the extracted netlist without mismatch, finds
+these systematic offsets, against 3.45, 3.05 and 3.25 mV before this change
+with the block's first layout.
+
+| Corner | Supply | Temperature | Offset |
+|---|---|---|---|
+| tt | 1.8 V | 27 C | -0.15 mV |
+| tt | 1.71 V | 27 C | -0.05 mV |
+| ss | 1.71 V | 85 C | -0.25 mV |
+
+At ss, 1.71 V and -40 C the bench's 4 ns decision window is too short: a
+trial 0.1 mV from the offset does not decide in it, before and after this
+change. With 20 ns the search finds 0.05 mV there, against 2.55 mV before.
+The generator also builds, and passes DRC, LVS and extraction, with the
+input pair at the minimum size of the planned input-pair fault (W 0.42 um,
+L 0.15 um, rows AB and BA), 537.11 um2. The decision and kickback benches
+are not written yet.
 
 | Port | Function |
 |---|---|
