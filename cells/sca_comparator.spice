@@ -1,7 +1,8 @@
 * sca_comparator: the strong-arm comparator with a pfet input pair. While clk
 * is low, clkb is high, the tail is off and the reset switches hold sa, sb,
-* qa and qb at vss, so outp and outn are high. When clk rises the tail turns
-* on; ina above inb makes qb win, so outp stays high and outn falls.
+* qa, qb and the tail node at vss, so outp and outn are high. When clk rises
+* the tail turns on; ina above inb makes qb win, so outp stays high and outn
+* falls.
 
 .subckt sca_comparator ina inb clk outp outn vdd vss
 
@@ -11,7 +12,7 @@ xregen qa qb sa sb vdd vss sca_regen
 
 * tail and reset
 xtail tail clkb vdd sca_tail
-xreset sa qa qb sb clkb vss sca_reset
+xreset sa qa qb sb tail clkb vss sca_reset
 
 * clock and output inverters
 xclock clk clkb vdd vss sca_inverter

@@ -19,7 +19,7 @@ TOPOLOGY = {
     "xpair": ["sa", "sb", "ina", "inb", "tail", "vdd", "sca_ccpair"],
     "xregen": ["qa", "qb", "sa", "sb", "vdd", "vss", "sca_regen"],
     "xtail": ["tail", "clkb", "vdd", "sca_tail"],
-    "xreset": ["sa", "qa", "qb", "sb", "clkb", "vss", "sca_reset"],
+    "xreset": ["sa", "qa", "qb", "sb", "tail", "clkb", "vss", "sca_reset"],
     "xclock": ["clk", "clkb", "vdd", "vss", "sca_inverter"],
     "xoutputa": ["qa", "outp", "vdd", "vss", "sca_inverter"],
     "xoutputb": ["qb", "outn", "vdd", "vss", "sca_inverter"],
@@ -87,7 +87,7 @@ def test_extraction_keeps_every_device():
     found = Counter((model, tuple(sorted((drain, source))), gate, body, values["w"], values["l"])
                     for drain, gate, source, body, model, values in transistors(EXTRACTED, MODELS))
     expected = flattened()
-    assert sum(expected.values()) == 84
+    assert sum(expected.values()) == 86
     assert found == expected
 
 

@@ -33,7 +33,7 @@ CELLS = {
     "sca_tail": ({(PFET, ("d", "vdd"), "g"): 2, (PFET, ("vdd", "vdd"), "vdd"): 2},
                  {PFET: (2.0, 0.5)}),
     "sca_reset": ({(NFET, ("sa", "vss"), "g"): 2, (NFET, ("qa", "vss"), "g"): 2, (NFET, ("qb", "vss"), "g"): 2,
-                   (NFET, ("sb", "vss"), "g"): 2, (NFET, ("vss", "vss"), "vss"): 2},
+                   (NFET, ("sb", "vss"), "g"): 2, (NFET, ("tail", "vss"), "g"): 2, (NFET, ("vss", "vss"), "vss"): 2},
                   {NFET: (0.42, 0.15)}),
     "sca_inverter": ({(NFET, ("out", "vss"), "in"): 2, (NFET, ("vss", "vss"), "vss"): 2,
                       (PFET, ("out", "vdd"), "in"): 2, (PFET, ("vdd", "vdd"), "vdd"): 2},

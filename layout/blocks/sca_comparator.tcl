@@ -19,7 +19,7 @@ set primitives {
     sca_ccpair   {da db ga gb s body}
     sca_regen    {qa qb sa sb vdd vss}
     sca_tail     {d g vdd}
-    sca_reset    {sa qa qb sb g vss}
+    sca_reset    {sa qa qb sb tail g vss}
     sca_inverter {in out vdd vss}
 }
 dict for {primitive names} $primitives {
@@ -277,17 +277,37 @@ foreach y [list $y0 [expr {$y1 - $bar}]] {
 }
 
 # clkb: the clock inverter's output up a metal3 spine on the axis to the
-# reset switches' gate line and the tail's gate. At the middle of the clock
-# inverter's output stripe Magic wrote this stack's via1 without its cut,
-# stacked or not, so the stack stands at the stripe's end.
+# reset switches' gate line, and on from the spine's middle up a metal4
+# spine to the tail's gate. At the middle of the clock inverter's output
+# stripe Magic wrote this stack's via1 without its cut, stacked or not, so
+# the stack stands at the stripe's end.
 set step [expr {$sca::rule(via1_size) / 2.0 + $sca::rule(via2_size) / 2.0 + $sca::rule(grid)}]
 lassign [pad clock out] x0 y0 x1 y1
-set clkb_low [lindex [sca::via_m1_m3 [expr {($x0 + $x1) / 2.0}] [expr {$y1 - $via_end}] 1 $step] 1]
+set clock_stack [sca::via_m1_m3 [expr {($x0 + $x1) / 2.0}] [expr {$y1 - $via_end}] 1 $step]
 lassign [centre [pad reset g]] x y
-sca::via_m1_m3 $x $y 0 $step
+set reset_stack [sca::via_m1_m3 $x $y 0 $step]
+sca::rect metal3 [expr {-$stack_half}] [lindex $clock_stack 1] $stack_half [lindex $reset_stack 3]
+lassign [centre $clock_stack] x low
+lassign [centre $reset_stack] x high
+set clkb_low [lindex [sca::via_m3_m4 0 [sca::snap [expr {($low + $high) / 2.0}]]] 1]
 lassign [centre [pad tail g]] x y
-set clkb_high [lindex [sca::via_m1_m3 $x $y 0 [expr {-$step}]] 3]
-sca::rect metal3 [expr {-$stack_half}] $clkb_low $stack_half $clkb_high
+set tail_stack [sca::via_m1_m3 $x $y 0 [expr {-$step}]]
+set clkb_high [lindex [sca::via_m3_m4 $x [expr {$y + $step}]] 3]
+sca::rect metal3 [expr {-$stack_half}] [lindex $tail_stack 1] $stack_half [expr {$y + $step}]
+set spine_half [expr {$sca::rule(via3_size) / 2.0 + $sca::rule(met4_via3)}]
+sca::rect metal4 [expr {-$spine_half}] $clkb_low $spine_half $clkb_high
+
+# tail: the middle reset switch's drain up a metal3 spine on the axis,
+# under clkb's, to the tail's drain
+lassign [pad reset tail] x0 y0 x1 y1
+set tail_low [lindex [sca::via_m1_m3 0 [expr {$y1 - $via_end}]] 1]
+lassign [pad tail d] x0 y0 x1 y1
+set tail_high [lindex [sca::via_m1_m3 0 [expr {$y0 + $via_end}]] 3]
+if {$tail_low - [lindex $reset_stack 3] < $sca::rule(met3_space) ||
+    [lindex $tail_stack 1] - $tail_high < $sca::rule(met3_space)} {
+    error "the tail's metal3 spine from $tail_low to $tail_high comes too near clkb's stacks"
+}
+sca::rect metal3 [expr {-$stack_half}] $tail_low $stack_half $tail_high
 
 # The comparator: the core in its ring, the inputs across the ring to the
 # edges, vss into the ring

@@ -105,6 +105,20 @@ proc sca::via_m1_m3 {x y {vertical 1} {step 0}} {
     return $pad
 }
 
+# Contact stack from metal3 to metal4 centred at (x, y), metal3 reaching
+# met3_via3 beyond the via along y. Returns the metal4 pad.
+proc sca::via_m3_m4 {x y} {
+    variable rule
+    set half [expr {$rule(via3_size) / 2.0}]
+    set end [expr {$half + $rule(met3_via3)}]
+    sca::rect metal3 [expr {$x - $half}] [expr {$y - $end}] [expr {$x + $half}] [expr {$y + $end}]
+    sca::rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set reach [expr {max($half + $rule(met4_via3), $rule(met4_width) / 2.0)}]
+    set pad [list [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]]
+    sca::rect metal4 {*}$pad
+    return $pad
+}
+
 # Poly contact centred at (x, y) with its poly and local-interconnect pads.
 # The pads are longer along y, where the rules ask for the larger enclosure.
 proc sca::poly_contact {x y} {

@@ -46,6 +46,11 @@ namespace eval sca {
         met3_width      0.3
         met3_space      0.3
 
+        via3_size       0.32
+        met3_via3       0.03
+        met4_via3       0.005
+        met4_width      0.3
+
         implant_diff    0.125
         implant_space   0.38
 
@@ -66,7 +71,9 @@ namespace eval sca {
     # and its enclosure (via.1a + 2 * via.4a), and wants both metals to reach
     # via1_end further on two opposite sides (via.5a - via.4a, met2.5 - met2.4).
     # It draws via2 the same way (via2.1a + 2 * via2.4), with metal2 reaching
-    # via2_end further on two opposite sides and metal3 met3_via2 on all four.
+    # via2_end further on two opposite sides and metal3 met3_via2 on all four,
+    # and via3 (via3.1 + 2 * via3.4), with metal3 reaching met3_via3 further
+    # on two opposite sides and metal4 met4_via3 on all four.
 }
 
 # Round a length to the manufacturing grid.
