@@ -29,7 +29,7 @@ CELLS = {
     "sca_regen": ({(NFET, ("qa", "vss"), "qb"): 4, (NFET, ("qb", "vss"), "qa"): 4, (NFET, ("vss", "vss"), "vss"): 4,
                    (PFET, ("qa", "sa"), "qb"): 4, (PFET, ("qb", "sb"), "qa"): 4, (PFET, ("sa", "sb"), "vdd"): 2,
                    (PFET, ("sa", "sa"), "vdd"): 2, (PFET, ("sb", "sb"), "vdd"): 2},
-                  {NFET: (1.0, 0.15), PFET: (1.0, 0.15)}),
+                  {NFET: (1.0, 0.15), PFET: (3.0, 0.15)}),
     "sca_tail": ({(PFET, ("d", "vdd"), "g"): 2, (PFET, ("vdd", "vdd"), "vdd"): 2},
                  {PFET: (2.0, 0.5)}),
     "sca_reset": ({(NFET, ("sa", "vss"), "g"): 2, (NFET, ("qa", "vss"), "g"): 2, (NFET, ("qb", "vss"), "g"): 2,

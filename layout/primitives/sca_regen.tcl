@@ -8,7 +8,7 @@
 set n_width 1.0
 set n_length 0.15
 set n_pattern {AB BA}
-set p_width 1.0
+set p_width 3.0
 set p_length 0.15
 set p_pattern {AB BA}
 
