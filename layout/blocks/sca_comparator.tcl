@@ -6,6 +6,8 @@
 # the drain lanes may step sideways
 set row_gap 0.4
 set lane_gap 1.2
+# length of the tail's short bar under the input pair
+set under_length 2.0
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib tile.tcl]
@@ -308,6 +310,15 @@ if {$tail_low - [lindex $reset_stack 3] < $sca::rule(met3_space) ||
     error "the tail's metal3 spine from $tail_low to $tail_high comes too near clkb's stacks"
 }
 sca::rect metal3 [expr {-$stack_half}] $tail_low $stack_half $tail_high
+
+# The pair's highest gate line is inb's, under the bar above it, and the
+# tail's coupling to inb exceeds that to ina by about 0.07 fF, worth about
+# +0.8 mV of offset once the tail swings from vss at each edge. A short bar
+# under the pair, on the spine, couples the tail more to the latch's
+# highest line, qb's, and takes most of that back.
+set under_high [expr {[lindex $pair_box 1] - $space}]
+sca::rect metal1 [expr {-$under_length / 2.0}] [expr {$under_high - $bar}] [expr {$under_length / 2.0}] $under_high
+sca::via_m1_m3 0 [expr {$under_high - $bar / 2.0}] 0 [expr {-$step}]
 
 # The comparator: the core in its ring, the inputs across the ring to the
 # edges, vss into the ring
