@@ -27,13 +27,14 @@ TOPOLOGY = {
 
 # Each 1 % of capacitance between the inputs gives 6 to 9 mV of offset
 # through the input pair's kick (architecture, Comparator). The drawn block
-# holds each pair within 0.06 %.
+# holds each pair within 0.09 %.
 BALANCE = 0.002
 
 # Each mirrored pair of nets, and the most that a coupling of one may differ
 # from its mirror image's. The latch nodes move the offset by 5 to 10 mV a
-# femtofarad of such a difference, the inputs by about 6 mV; the drawn block
-# reaches 0.066 fF.
+# femtofarad of such a difference, the inputs by about 6 mV, and the inputs'
+# couplings to the tail, which swings by 1.6 V at each edge, by about 12 mV;
+# the drawn block reaches 0.095 fF, the tail's couplings to sa and sb.
 MIRROR = {"ina": "inb", "inb": "ina", "sa": "sb", "sb": "sa", "qa": "qb", "qb": "qa", "outp": "outn", "outn": "outp"}
 COUPLING_SPREAD = 0.1e-15
 

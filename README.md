@@ -341,8 +341,13 @@ the common source `vss` in the rows AB and BA. The p strips hold `xpa` (drain
 `qa`, gate `qb`, source `sa`) and `xpb` (drain `qb`, gate `qa`, source `sb`)
 in the rows AB and BA. Each pair has its buses between its strips and its
 gate lines outside them, and the lower p strip's gate lines face the upper n
-strip's. Each device has 4 fingers of W 1 um and L 0.15 um, the generator's
-starting sizes.
+strip's. Each device has 4 fingers of L 0.15 um, W 1 um in the n strips
+and W 3 um in the p strips. The p devices' threshold mismatch reaches the
+comparator's input at about 0.23 mV a mV, the n devices' at about 0.045, and
+at W 1 um the comparator measured 4.20 mV of offset sigma at tt, 1.71 V and
+27 C over 64 samples, above the 3.69 mV that sign-off allows. With the tail
+reset of the comparator's section it measures 3.45 mV with the p strips at W
+2 um and 3.25 mV at W 3 um, in the runs of the change that widened them.
 Off pfets with their gate on `vdd` part `sa` from `sb` where an A unit meets
 a B unit, and every strip begins and ends with a dummy, so each p row has one
 end dummy on `sa` and one on `sb`. One metal1 column on each side joins `qa`
@@ -358,17 +363,18 @@ The n strip was the one row ABBA at first, 7.37 by 11.755 um, 86.6 um2, and
 as the near device there too. The cell's lowest gate line is then `qa`'s
 and its highest `qb`'s, whichever near devices are chosen; the generator's
 choice left the comparator the least offset, with the reset switches'
-`clkb` below the cell and the input pair's tail above it. The size and
-junctions below are from make gds of this change and the wiring from make
-all of this change.
+`clkb` below the cell and the input pair's tail above it, and it still did
+with the p strips at W 2 um. The size and junctions below are from make gds
+of the change that widened the p strips to W 3 um and the wiring from make
+all of that change.
 
 | Figure | Value |
 |---|---|
-| size | 6.08 by 15.72 um, 95.6 um2 |
-| junction on `sa`, `sb` | 1.69 um2 each |
-| junction on `qa`, `qb` | 1.12 um2 each |
-| wiring on `qa`, `qb` | 18.09 fF each |
-| wiring on `sa`, `sb` | 7.19 fF, 7.22 fF |
+| size | 6.08 by 19.68 um, 119.65 um2 |
+| junction on `sa`, `sb` | 5.07 um2 each |
+| junction on `qa`, `qb` | 2.24 um2 each |
+| wiring on `qa`, `qb` | 19.83 fF each |
+| wiring on `sa`, `sb` | 9.42 fF, 9.44 fF |
 
 The extracted netlist carries the junction of all of `sa`, of all of `sb`
 and of all of `vss` a second time on the first dummy of each.
@@ -395,14 +401,16 @@ report like the pair cells.
 | Cell | Devices | Ports | Size | Junction of each drain |
 |---|---|---|---|---|
 | `sca_tail` | one pfet unit, W 2 um L 0.5 um, in its own n-well | `d g vdd` | 4.89 by 3.35 um | `d` 0.56 um2 |
-| `sca_reset` | four nfet units, W 0.42 um L 0.15 um, drains `sa qb qa sb` from left to right | `sa qa qb sb g vss` | 5.71 by 2.455 um | 0.1176 um2 each |
+| `sca_reset` | five nfet units, W 0.42 um L 0.15 um, drains `sa qb tail qa sb` from left to right | `sa qa qb sb tail g vss` | 6.57 by 2.455 um | 0.1176 um2 each |
 | `sca_inverter` | an nfet unit, W 0.5 um L 0.15 um, under a pfet unit, W 1 um L 0.15 um | `in out vdd vss` | 3.71 by 4.285 um | `out` 0.42 um2 |
 
-The sizes are from make gds of this change. The reset strip is mirror
-symmetric, so `sa` and `sb`, and `qa` and `qb`, carry equal junctions and
-wiring (0.33 and 0.35 fF, make all of this change). `qb` stands left of
-`qa`, on the side of the latch's `qb` column, so that the comparator runs
-both outward to their lanes on one track. The inverter's n strip
+The sizes are from make gds of the change that added the tail's unit. The
+reset strip is mirror symmetric, so `sa` and `sb`, and `qa` and `qb`, carry
+equal junctions and wiring (0.33 and 0.35 fF, and 0.35 fF on `tail`, make
+all of that change). `qb` stands left of `qa`, on the side of the latch's
+`qb` column, so that the comparator runs both outward to their lanes on one
+track. The tail's unit stands in the middle, on the comparator's axis,
+where its drain meets the tail's spine. The inverter's n strip
 keeps the implant spacing of 0.38 um from the n-taps under it, since Magic
 joined the two implants by a sliver narrower than the rule when they stood
 closer. As in the pair cells, the extracted netlists carry the body's
@@ -412,10 +420,14 @@ junction a second time on the first dummy.
 
 `sca_comparator` is the strong-arm latch of `cells/sca_comparator.spice`:
 the input pair `sca_ccpair` on the tail `sca_tail`, the regenerative stage
-`sca_regen`, the reset switches `sca_reset` on `sa`, `qa`, `qb` and `sb`,
-the clock inverter that makes `clkb`, and an output inverter on each of `qa`
-and `qb`. While `clk` is low the tail is off and the reset switches hold the
-internal nodes at `vss`, so `outp` and `outn` are high.
+`sca_regen`, the reset switches `sca_reset` on `sa`, `qa`, `qb`, `sb` and
+the tail node, the clock inverter that makes `clkb`, and an output inverter
+on each of `qa` and `qb`. While `clk` is low the tail is off and the reset
+switches hold the internal nodes at `vss`, so `outp` and `outn` are high.
+Left floating, the tail node drifted for seconds and dragged the array
+outputs through the pair's gate capacitance: the twin arrays' grounded-gate
+settling at tt grew from 0.69 s to 1.26 s, and held at `vss` it settled in
+0.21 s.
 
 The generator `layout/blocks/sca_comparator.tcl` reads the built primitives
 and places them from their boxes and ports in the cell
@@ -429,7 +441,11 @@ into the output inverters, and two metal2 tracks across the reset switches'
 drains join the four lanes: `sa` and `sb` on the first, `qa` and `qb` on the
 second, each from its drain outward, so that each crosses its mirror's
 neighbours. `clkb` climbs a metal3 spine on the axis to the reset switches'
-gate and the tail's gate, and two metal3 trunks carry `vdd`. The clock
+gate and on from there a metal4 spine to the tail's gate. Under the metal4
+spine a metal3 spine carries the tail node on the axis from the middle reset
+switch's drain, past the latch and the pair, to the tail's drain, which a
+bar above the pair joins to the pair's source columns. Two metal3 trunks
+carry `vdd`. The clock
 inverter's input column has a copy on `clk` on the other side of the axis,
 so that both output inverters and both lanes see `clk` alike. The input
 routes leave the pair's gate columns at one height in metal2, mirror images
@@ -437,41 +453,67 @@ of each other, to `ina` on the left edge and `inb` on the right. Every
 layer of the block is its own mirror image except the pairs' mcon and via1
 cuts and the ends of their gate lines.
 
-The figures below are from make all of this change, and signoff run with
-`--only drc,lvs,pex` of this change finds it clean in DRC, LVS and PEX,
-with 84 devices.
+The figures below are from make all of the change that added the tail
+reset and widened the latch's pfets, and `signoff run signoff/sca_puf.toml
+--only drc,lvs,pex -j 3` of that change finds it clean in DRC, LVS and PEX,
+with 86 devices.
 
 | Figure | Value |
 |---|---|
-| size | 14.78 by 39.5 um, 583.81 um2 |
-| wiring on `ina`, `inb` | 8.33 fF, 8.32 fF |
-| wiring on `sa`, `sb` | 22.24 fF, 22.22 fF |
-| wiring on `qa`, `qb` | 22.26 fF, 22.25 fF |
+| size | 15.64 by 43.46 um, 679.71 um2 |
+| wiring on `ina`, `inb` | 8.43 fF, 8.43 fF |
+| wiring on `sa`, `sb` | 25.02 fF, 25.04 fF |
+| wiring on `qa`, `qb` | 24.21 fF, 24.23 fF |
+| wiring on the tail node | 28.21 fF |
 
 `tests/test_comparator.py` holds each of these pairs, and `outp` and
 `outn`, within 0.2 % of each other, and each coupling of `ina`, `inb`, `sa`,
 `sb`, `qa`, `qb`, `outp` or `outn` within 0.1 fF of its mirror image's. The
-largest differences left are about 0.066 fF: `inb` to the tail against
-`ina`, `qa` to `clkb` against `qb` (the lowest gate line of the latch is
-`qa`'s, nearest the reset switches' gate), and `sb` to the tail and `sa` to
-`vss` against their mirrors. The offset bench `benches/offset.sp`, run
-through `benches/run_deck` on the extracted netlist without mismatch, finds
-these systematic offsets, against 3.45, 3.05 and 3.25 mV before this change
-with the block's first layout.
+largest differences left are 0.095 fF, `sb` to the tail against `sa`, 0.092
+fF, `qb` to the tail against `qa`, 0.066 fF, `inb` to the tail against
+`ina`, and 0.061 fF, `qa` to `clkb` against `qb` (the lowest gate line of
+the latch is `qa`'s, nearest the reset switches' gate).
+
+The pair's rows are mirror images of each other only together, and its
+highest gate line is `inb`'s, under the bar, so the tail couples more to
+`inb` than to `ina`. Once the tail swings from `vss` at each edge, this
+alone moves the offset by about +0.8 mV, as evening out one mirrored
+coupling at a time in the extracted netlist showed, and the `clkb` coupling
+of `qa` by about -0.6 mV. With the p strips at W 2 um the offset at tt,
+1.71 V and 27 C came to +0.33 mV. A bar of 2 um under the pair, on the
+tail's spine, couples the tail more to the latch's highest line, `qb`'s,
+and brings it back. The offset bench `benches/offset.sp`, run through
+`benches/run_deck` on the extracted netlist without mismatch, finds these
+systematic offsets in that change, against -0.15, -0.05, -0.25 and +0.05 mV
+before it.
 
 | Corner | Supply | Temperature | Offset |
 |---|---|---|---|
-| tt | 1.8 V | 27 C | -0.15 mV |
-| tt | 1.71 V | 27 C | -0.05 mV |
-| ss | 1.71 V | 85 C | -0.25 mV |
+| tt | 1.8 V | 27 C | -0.05 mV |
+| tt | 1.71 V | 27 C | +0.05 mV |
+| ss | 1.71 V | 85 C | -0.15 mV |
+| ss | 1.71 V | -40 C | +0.25 mV, read 20 ns after the edge |
 
-At ss, 1.71 V and -40 C the bench's 4 ns decision window is too short: a
-trial 0.1 mV from the offset does not decide in it, before and after this
-change. With 20 ns the search finds 0.05 mV there, against 2.55 mV before.
+At ss, 1.71 V and -40 C the bench's 5 ns decision window is too short: a
+trial 0.05 mV from the offset does not decide in it. Before the tail reset
+15 of 64 mismatch samples there failed so, and after it all 64 do. A trial
+0.8 to 1 mV past the offset decides 3.6 ns after the edge before the
+change, 4.0 ns with the tail reset and the p strips at W 1 um, and 4.5 ns
+with both changes.
+
+The offset sigma over 64 mismatch samples of the extracted block, from the
+same change:
+
+| Corner | Supply | Temperature | Sigma | Mean |
+|---|---|---|---|---|
+| tt | 1.71 V | 27 C | 3.25 mV | +0.18 mV |
+| ss | 1.71 V | 85 C | 3.37 mV | +0.02 mV |
+| ss | 1.71 V | -40 C | 3.21 mV, read 20 ns after the edge | +0.34 mV |
+
 The generator also builds, and passes DRC, LVS and extraction, with the
 input pair at the minimum size of the planned input-pair fault (W 0.42 um,
-L 0.15 um, rows AB and BA), 537.11 um2. The decision and kickback benches
-are not written yet.
+L 0.15 um, rows AB and BA), 15.64 by 40.3 um, 630.29 um2. The decision and
+kickback benches are not written yet.
 
 | Port | Function |
 |---|---|
