@@ -34,7 +34,7 @@ repeat $steps
   alterparam trial = $trial
   reset
   option gmin=1e-15 abstol=1e-12
-  tran 50p 5.2n
+  tran 50p 10.2n
   let p = v(outp)[length(v(outp)) - 1]
   let n = v(outn)[length(v(outn)) - 1]
   let supply = v(vdd)[length(v(vdd)) - 1]
@@ -52,10 +52,10 @@ end
 let above = ($low + $high) / 2 + 1e-3
 set trial = "$&above"
 alterparam trial = $trial
-alterparam fall = 5n
+alterparam fall = 10n
 reset
 option gmin=1e-15 abstol=1e-12
-tran 50p 10n
+tran 50p 20n
 let drawn = -integ(v(vdd) * i(vdd)) - integ(v(clk) * i(vclk))
 let decision_energy_fj = 1e15 * drawn[length(drawn) - 1]
 print decision_energy_fj
