@@ -11,10 +11,10 @@ Every cell is drawn by our own Magic Tcl generators, simulated with ngspice
 and matched with netgen. The unit cell `sca_unit`, the array primitives
 (column footer, load, tap row, guard ring and tiler), the comparator's
 common-centroid pairs, latch pairs and regenerative stage, its tail, reset
-switches and inverters, the comparator block, the twin arrays,
-the gate-bias cell of the rival, the settling bench with the evaluation
-times, the guard ring and dummy gate checks, the pfet matching run and the
-hand model that sizes the arrays are built so far.
+switches and inverters, the comparator block with its offset bench, the
+twin arrays, the gate-bias cell of the rival, the settling bench with the
+evaluation times, the guard ring and dummy gate checks, the pfet matching
+run and the hand model that sizes the arrays are built so far.
 
 ## Commands
 
@@ -342,12 +342,16 @@ the common source `vss` in the rows AB and BA. The p strips hold `xpa` (drain
 in the rows AB and BA. Each pair has its buses between its strips and its
 gate lines outside them, and the lower p strip's gate lines face the upper n
 strip's. Each device has 4 fingers of L 0.15 um, W 1 um in the n strips
-and W 3 um in the p strips. The p devices' threshold mismatch reaches the
-comparator's input at about 0.23 mV a mV, the n devices' at about 0.045, and
-at W 1 um the comparator measured 4.20 mV of offset sigma at tt, 1.71 V and
-27 C over 64 samples, above the 3.69 mV that sign-off allows. With the tail
-reset of the comparator's section it measures 3.45 mV with the p strips at W
-2 um and 3.25 mV at W 3 um, in the runs of the change that widened them.
+and W 3 um in the p strips. On the first drawn comparator, with W 1 um in
+both, a gate shift of 10 mV on each device group of the extracted netlist
+moved the offset by 2.3 mV for the p devices and by 0.4 to 0.5 mV for the n
+devices, and by nothing for the reset switches, the inverters and the tail.
+That comparator measured 4.20 mV of offset sigma at tt, 1.71 V and 27 C over
+64 samples, above the 3.69 mV of the row `offset_pelgrom`. With the tail
+reset of the comparator's section it measured 3.45 mV with the p strips at
+W 2 um and 3.25 mV at W 3 um. These were runs by hand on the extracted
+netlists, not committed, and the Offset bench section gives the sign-off
+figures.
 Off pfets with their gate on `vdd` part `sa` from `sb` where an A unit meets
 a B unit, and every strip begins and ends with a dummy, so each p row has one
 end dummy on `sa` and one on `sb`. One metal1 column on each side joins `qa`
@@ -477,42 +481,17 @@ the latch is `qa`'s, nearest the reset switches' gate).
 The pair's rows are mirror images of each other only together, and its
 highest gate line is `inb`'s, under the bar, so the tail couples more to
 `inb` than to `ina`. Once the tail swings from `vss` at each edge, this
-alone moves the offset by about +0.8 mV, as evening out one mirrored
+alone moved the offset by about +0.8 mV, as evening out one mirrored
 coupling at a time in the extracted netlist showed, and the `clkb` coupling
-of `qa` by about -0.6 mV. With the p strips at W 2 um the offset at tt,
-1.71 V and 27 C came to +0.33 mV. A bar of 2 um under the pair, on the
-tail's spine, couples the tail more to the latch's highest line, `qb`'s,
-and brings it back. The offset bench `benches/offset.sp`, run through
-`benches/run_deck` on the extracted netlist without mismatch, finds these
-systematic offsets in that change, against -0.15, -0.05, -0.25 and +0.05 mV
-before it.
-
-| Corner | Supply | Temperature | Offset |
-|---|---|---|---|
-| tt | 1.8 V | 27 C | -0.05 mV |
-| tt | 1.71 V | 27 C | +0.05 mV |
-| ss | 1.71 V | 85 C | -0.15 mV |
-| ss | 1.71 V | -40 C | +0.25 mV, read 20 ns after the edge |
-
-At ss, 1.71 V and -40 C the bench's 5 ns decision window is too short: a
-trial 0.05 mV from the offset does not decide in it. Before the tail reset
-15 of 64 mismatch samples there failed so, and after it all 64 do. A trial
-0.8 to 1 mV past the offset decides 3.6 ns after the edge before the
-change, 4.0 ns with the tail reset and the p strips at W 1 um, and 4.5 ns
-with both changes.
-
-The offset sigma over 64 mismatch samples of the extracted block, from the
-same change:
-
-| Corner | Supply | Temperature | Sigma | Mean |
-|---|---|---|---|---|
-| tt | 1.71 V | 27 C | 3.25 mV | +0.18 mV |
-| ss | 1.71 V | 85 C | 3.37 mV | +0.02 mV |
-| ss | 1.71 V | -40 C | 3.21 mV, read 20 ns after the edge | +0.34 mV |
+of `qa` by about -0.6 mV (runs by hand on the change that added the tail
+reset, not committed). A bar of 2 um under the pair, on the tail's spine,
+couples the tail more to the latch's highest line, `qb`'s, and brings the
+offset without mismatch back within 0.3 mV. The offset bench below gives
+the figures.
 
 The generator also builds, and passes DRC, LVS and extraction, with the
-input pair at the minimum size of the planned input-pair fault (W 0.42 um,
-L 0.15 um, rows AB and BA), 15.64 by 40.3 um, 630.29 um2. The decision and
+input pair at the minimum size of the input-pair fault (W 0.42 um, L 0.15
+um, rows AB and BA), 15.64 by 40.3 um, 630.29 um2. The decision and
 kickback benches are not written yet.
 
 | Port | Function |
@@ -522,6 +501,66 @@ kickback benches are not written yet.
 | `outp`, `outn` | outputs, both high in reset |
 | `vdd` | supply |
 | `vss` | the ring, every primitive's substrate tap |
+
+## Offset bench
+
+The `offset` bench (`benches/offset.sp`) measures the input offset of the
+extracted `sca_comparator` as the tile sees it, one mismatch sample a run.
+Both inputs float on a capacitor of the twin arrays' output capacitance,
+82.36 fF, and start from `.ic` without `uic` at the arrays' common mode,
+111.1 mV, plus and minus half the trial difference. Both figures come from
+the extracted twin arrays with grounded gates at tt, at the first committed
+challenge and without mismatch, and `benches/offset/array` writes them into
+`benches/offset/array.spice`, which a test holds to the generator's output.
+A bisection of 11 steps over +-102.4 mV leaves 0.1 mV. Each step solves the
+operating point with `clk` low, raises `clk` at 0.2 ns and reads both
+outputs 10 ns later, and the next trial follows from that decision.
+`benches/offset/search` reads the steps from the log and prints `vos_mv`,
+the middle of the last interval. It checks that each trial is the middle of
+the interval so far and that each decision is clear, one output above three
+quarters of the supply and the other below a quarter, and it prints nothing
+when the steps cannot reach 0.1 mV or the offset lies beyond the range.
+
+ngspice reads the deck's `.option` lines again at every `reset`, so the
+deck sets the comparator's own tolerances (gmin 1e-15 S, abstol 1e-12 A)
+after each one. The project's tolerances are set for femtoampere arrays, and
+under them the transient stops with a time step too small. After the search
+the deck runs one decision at 1 mV above the offset and its reset, `clk`
+high for 10 ns, and prints the energy that the supply and the clock deliver
+over 20 ns.
+
+The rows are the locked `offset_sigma` and three of our own.
+`offset_pelgrom` holds the sigma at tt_low within 30 % of the pfet matching
+report's Pelgrom prediction for the input pair, 8.03 mV um over the root of
+8 um2, 2.84 mV, which catches a factor of 2 in the bench or the pair.
+`offset_systematic` holds the offset without mismatch within 0.5 mV, since
+the layout's unequal couplings show there, and `comparator_energy` holds
+one decision to 1 pJ, a tenth of the rival's energy budget a bit. The
+figures below are from signoff run of this change, over 64 samples. The
+prediction at each corner uses that corner's fit.
+
+| Corner | Sigma | Mean | Pelgrom prediction | Ratio | Without mismatch | Energy of a decision |
+|---|---|---|---|---|---|---|
+| tt | not run | not run | not run | not run | -0.05 mV | 782.9 fJ |
+| tt_low | 3.25 mV | +0.18 mV | 2.84 mV | 1.14 | +0.05 mV | 696.6 fJ |
+| ss_cold | 3.21 mV | +0.34 mV | 2.82 mV | 1.14 | +0.25 mV | 652.7 fJ |
+| ss_hot | 3.37 mV | +0.02 mV | 2.86 mV | 1.18 | -0.15 mV | 730.3 fJ |
+
+The input pair alone gives 2.89 to 2.93 mV in the `matching` bench of the
+same run, so the rest of the comparator adds 1.4 to 1.7 mV in quadrature. Most of it is
+the latch's split-source pfets (Regenerative stage). The fault
+`comparator_input_min` cuts the input pair to minimum fingers, and the
+bench then reads 18.6 mV at tt_low, 19.6 mV at ss_cold and 18.8 mV at
+ss_hot, which fails the locked row.
+
+`tests/test_offset_bench.py` runs the deck on a behavioural comparator of
+known offset (`tests/cases/offset_ideal_comparator.spice`) and finds +2.37,
+-2.37 and +81.3 mV within 0.05 mV. With 10 steps the search says that 0.2 mV
+is left and prints no figure, and an offset of 110 mV of either sign lies
+beyond the range and gives none either. On the extracted comparator at tt,
+a source of +3 mV in series with `ina` moves the offset from -0.05 to +2.95
+mV, and in series with `inb` to -3.05 mV. Garbled, truncated and missing
+logs fail.
 
 ## Twin arrays
 
@@ -682,31 +721,35 @@ maximum high time covers it.
 ## Settling and evaluation times
 
 The `settling` bench (`benches/settling/run`) runs the extracted twin arrays
-with `sca_bias` on `vg` and the extracted input pair `sca_ccpair` on the
-outputs, held as in the comparator with `clk` low. It applies all ones, one
-zero per column, all ones again and seven committed challenges, each from
-the settled state of the one before, and prints the time after which `outa`,
-`outb` and dV stay within 1 mV of their final values in each gate mode. The
+with `sca_bias` on `vg` and the comparator's extracted input pair
+`sca_ccpair`, tail `sca_tail` and reset switches `sca_reset` on the outputs,
+held as in the comparator with `clk` low, the tail off and the tail node at
+ground. It applies all ones, one zero per column, all ones again and seven
+committed challenges, each from the settled state of the one before, and
+prints the time after which `outa`, `outb` and dV stay within 1 mV of their
+final values in each gate mode. The
 evaluation time of a mode, the time from a challenge change to the rising
 edge of `clk`, is the smallest value of the 1, 2, 5 series at least twice the
 worst settling time where the mode settles. Both are committed in
 `benches/evaluation_times.txt`, which the bench reads and prints.
 
-| Mode | Worst settling (signoff sim of this change) | Evaluation time |
+| Mode | Worst settling (signoff sim of the comparator's change) | Evaluation time |
 |---|---|---|
 | rival, `vg` from 1 nA into `sca_bias` | 333.8 us at ss_cold, 4 mismatch samples | 1 ms |
-| grounded gates | 692.9 ms at tt, without mismatch | 2 s |
+| grounded gates | 688.7 ms at tt, without mismatch | 2 s |
 
 The rows `settling_rival` and `settling_grounded` hold the worst settling
 below half the evaluation time, so a change that slows the arrays fails CI.
 All ones turns every footer off, and its outputs creep up on leakage for far
-longer, 90 ms in the rival at tt, so it is left out of the evaluation times
-and a stretch row prints how far it still is at the bench's bound. With
-grounded gates at -40 C no operating point holds, and the bench runs the
-evaluation-time transient from power-up instead and counts the responses
-that flip against the instance's 27 C reference. The settling report gives
-the figures per corner, the cold transient, the first attempts on the
-grounded cold rows and the hand checks that miss.
+longer, 90 ms in the rival at tt in a probe deck with the bench's earlier
+stand-in tail, so it is left out of the evaluation times and a stretch row
+prints how far it still is at the bench's bound. With grounded gates at
+-40 C no operating point holds, and the bench runs the evaluation-time
+transient from power-up instead and counts the responses that flip against
+the instance's 27 C reference. The settling report gives the figures per
+corner, what the stand-in tail and the floating tail node did, the cold
+transient, the first attempts on the grounded cold rows and the hand checks
+that miss.
 
 ## Guard ring check
 
