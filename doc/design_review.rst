@@ -9,8 +9,9 @@ model with its fit, tolerance rule and array study, the operating-point
 runner with its convergence test, the array primitives with the guard ring
 check, the comparator's pair primitives with the dummy check and the pfet
 matching run, the twin arrays, the gate-bias cell ``sca_bias`` with its
-kick bench, and the settling bench with the evaluation times are built today, so many findings name a part that is not built
-yet. Severities are those that the design review gives.
+kick bench, the settling bench with the evaluation times, and the
+comparator ``sca_comparator`` with its offset bench are built today, so many
+findings name a part that is not built yet. Severities are those that the design review gives.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +62,15 @@ yet. Severities are those that the design review gives.
        extracted array-output capacitance, set by ``.ic`` without ``uic``.
        The two input routes are matched, and the datasheet gives a maximum
        ``clk`` high time.
-     - Not built yet. The offset and decision benches of the comparator issue
-       and the Vos search of the ``puf`` bench will cover it.
+     - Partly covered. The ``offset`` bench floats both inputs of the
+       extracted comparator on the extracted arrays' output capacitance,
+       82.36 fF, from ``.ic`` without ``uic``. The input routes are mirror
+       images, with 8.43 fF of wiring each, and a test holds every mirrored
+       coupling of the comparator within 0.1 fF. The row
+       ``offset_systematic`` holds its offset without mismatch within 0.5 mV
+       (-0.05 to +0.25 mV in the signoff run of the comparator's change). The
+       decision bench, the ``puf`` bench's Vos search and the datasheet's
+       maximum ``clk`` high time are not built yet.
    * - DR4
      - High
      - At ss, -40 C a 64-finger load left the outputs near 1 mV, far below the
@@ -110,8 +118,12 @@ yet. Severities are those that the design review gives.
        so the 60 mV premise was the nfet's. The input pair ``sca_ccpair`` has
        8 um2 a device, 127 times the minimum area, and the sign-off row
        ``pair_offset_sigma`` holds it to 3.5 mV (2.92 mV at worst in the
-       sign-off run of the comparator primitives). The comparator's own
-       offset row waits for the comparator.
+       sign-off run of the comparator primitives). The comparator's
+       ``offset`` bench reads 3.21 to 3.37 mV against the limit of 7 mV, and
+       the row ``offset_pelgrom`` holds it within 30 % of the pair's Pelgrom
+       prediction at tt_low (3.25 against 2.84 mV, signoff run of the
+       comparator's change). The fault ``comparator_input_min`` reads 18.6
+       to 19.6 mV and fails the locked row.
    * - DR7
      - Medium
      - If ``resp`` has the wrong sense, the transistor-level bits are inverted
@@ -155,7 +167,9 @@ yet. Severities are those that the design review gives.
        the 50 pJ limit.
      - One evaluation runs from the challenge change to the latched response,
        settling included.
-     - Not built yet. The energy bench will cover it.
+     - Not built yet. The energy bench will cover it. The comparator's part
+       is measured: one decision and its reset take 782.9 fJ at tt (row
+       ``comparator_energy``, signoff run of the comparator's change).
    * - DR11
      - Medium
      - With fixed seeds, an instance that passes with 95 % probability meets

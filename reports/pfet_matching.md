@@ -61,11 +61,14 @@ specification's 7 mV. From the pair alone, 5 mV would need 2.6 um2 a device
 at A = 8.03 mV um. The input pair is given only half of the comparator's
 variance, 3.5 mV, so that the latch, the reset switches and any imbalance of
 the input capacitance can share the other half, and that asks for 5.3 um2 a
-device. The input pair is drawn with 8 um2, eight fingers of W 2 um and
-L 0.5 um a device in the rows ABBA and BAAB, which gives about 2.9 mV and
-leaves 4.1 mV for the rest of the comparator. The cell `sca_ccpair` with its
-dummies, taps and n-well is 113.8 um2. A larger pair would add gate
-capacitance to `outa` and `outb`, which slows the arrays' settling.
+device. The input pair is drawn with 8 um2, eight fingers of W 2 um and L
+0.5 um a device in the rows ABBA and BAAB, which gives about 2.9 mV and
+leaves 4.1 mV for the rest of the comparator. The drawn comparator's offset
+bench later measured 3.21 to 3.37 mV over the three corners, so the rest
+takes 1.4 to 1.7 mV (the Offset bench section of the README). The cell
+`sca_ccpair` with its dummies, taps and n-well is 113.8 um2. A larger pair
+would add gate capacitance to `outa` and `outb`, which slows the arrays'
+settling.
 
 The architecture sized the pair at about 400 times the minimum area, 25 um2,
 from a threshold sigma of about 60 mV for a minimum device. That figure is
