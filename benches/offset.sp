@@ -34,7 +34,11 @@ repeat $steps
   alterparam trial = $trial
   reset
   option gmin=1e-15 abstol=1e-12
-  tran 50p 10.2n
+
+  * the run ends once an output falls, or 10 ns after the edge
+  stop when v(outp) < 0.2
+  stop when v(outn) < 0.2
+  tran 100p 10.2n
   let p = v(outp)[length(v(outp)) - 1]
   let n = v(outn)[length(v(outn)) - 1]
   let supply = v(vdd)[length(v(vdd)) - 1]
@@ -55,7 +59,7 @@ alterparam trial = $trial
 alterparam fall = 10n
 reset
 option gmin=1e-15 abstol=1e-12
-tran 50p 20n
+tran 100p 20n
 let drawn = -integ(v(vdd) * i(vdd)) - integ(v(clk) * i(vclk))
 let decision_energy_fj = 1e15 * drawn[length(drawn) - 1]
 print decision_energy_fj

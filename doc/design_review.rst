@@ -168,7 +168,7 @@ findings name a part that is not built yet. Severities are those that the design
      - One evaluation runs from the challenge change to the latched response,
        settling included.
      - Not built yet. The energy bench will cover it. The comparator's part
-       is measured: one decision and its reset take 782.9 fJ at tt (row
+       is measured: one decision and its reset take 781.5 fJ at tt (row
        ``comparator_energy``, signoff run of the comparator's change).
    * - DR11
      - Medium

@@ -514,7 +514,8 @@ challenge and without mismatch, and `benches/offset/array` writes them into
 `benches/offset/array.spice`, which a test holds to the generator's output.
 A bisection of 11 steps over +-102.4 mV leaves 0.1 mV. Each step solves the
 operating point with `clk` low, raises `clk` at 0.2 ns and reads both
-outputs 10 ns later, and the next trial follows from that decision.
+outputs once one of them falls below 0.2 V, or 10 ns after the edge, and
+the next trial follows from that decision.
 `benches/offset/search` reads the steps from the log and prints `vos_mv`,
 the middle of the last interval. It checks that each trial is the middle of
 the interval so far and that each decision is clear, one output above three
@@ -524,7 +525,10 @@ when the steps cannot reach 0.1 mV or the offset lies beyond the range.
 ngspice reads the deck's `.option` lines again at every `reset`, so the
 deck sets the comparator's own tolerances (gmin 1e-15 S, abstol 1e-12 A)
 after each one. The project's tolerances are set for femtoampere arrays, and
-under them the transient stops with a time step too small. After the search
+under them the transient stops with a time step too small. Each step's
+transient ends at the decision, which made the bench about a third cheaper
+than a fixed window of 10 ns at the same figures (16 samples at ss_cold, by
+hand). After the search
 the deck runs one decision at 1 mV above the offset and its reset, `clk`
 high for 10 ns, and prints the energy that the supply and the clock deliver
 over 20 ns.
@@ -541,10 +545,10 @@ prediction at each corner uses that corner's fit.
 
 | Corner | Sigma | Mean | Pelgrom prediction | Ratio | Without mismatch | Energy of a decision |
 |---|---|---|---|---|---|---|
-| tt | not run | not run | not run | not run | -0.05 mV | 782.9 fJ |
-| tt_low | 3.25 mV | +0.18 mV | 2.84 mV | 1.14 | +0.05 mV | 696.6 fJ |
-| ss_cold | 3.21 mV | +0.34 mV | 2.82 mV | 1.14 | +0.25 mV | 652.7 fJ |
-| ss_hot | 3.37 mV | +0.02 mV | 2.86 mV | 1.18 | -0.15 mV | 730.3 fJ |
+| tt | not run | not run | not run | not run | -0.05 mV | 781.5 fJ |
+| tt_low | 3.25 mV | +0.18 mV | 2.84 mV | 1.14 | +0.05 mV | 696.0 fJ |
+| ss_cold | 3.21 mV | +0.34 mV | 2.82 mV | 1.14 | +0.25 mV | 652.8 fJ |
+| ss_hot | 3.37 mV | +0.03 mV | 2.86 mV | 1.18 | -0.15 mV | 729.4 fJ |
 
 The input pair alone gives 2.89 to 2.93 mV in the `matching` bench of the
 same run, so the rest of the comparator adds 1.4 to 1.7 mV in quadrature. Most of it is
