@@ -527,8 +527,8 @@ deck sets the comparator's own tolerances (gmin 1e-15 S, abstol 1e-12 A)
 after each one. The project's tolerances are set for femtoampere arrays, and
 under them the transient stops with a time step too small. Each step's
 transient ends at the decision, which made the bench about a third cheaper
-than a fixed window of 10 ns at the same figures (16 samples at ss_cold, by
-hand). After the search
+than a fixed window of 10 ns with time steps of 50 ps, at the same figures
+(16 samples at ss_cold, by hand). After the search
 the deck runs one decision at 1 mV above the offset and its reset, `clk`
 high for 10 ns, and prints the energy that the supply and the clock deliver
 over 20 ns.
