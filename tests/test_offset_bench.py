@@ -169,3 +169,35 @@ def test_array_point_without_netlist_fails(tmp_path):
     run = subprocess.run([ARRAY, tmp_path / "none.spice"], capture_output=True, text=True)
     assert run.returncode != 0 and not run.stdout
     assert "cannot read" in run.stderr
+
+
+def test_array_point_without_twin_arrays_fails(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(".subckt sca_other a b\nr1 a b 1k\n.ends\n")
+    run = subprocess.run([ARRAY, netlist], capture_output=True, text=True)
+    assert run.returncode != 0 and not run.stdout
+
+
+# Second simulation of the capacitance. A charge of 1 fC is put on outa over
+# 10 ns, since a 1 ns pulse reads about 5 % low, and the step is read 90 ns later.
+def test_array_capacitance_from_a_charge_step(tmp_path):
+    twin = ROOT / "build" / "extracted" / "sca_twin_array.spice"
+    assert twin.is_file(), f"{twin} is missing: run make netlists"
+    committed = (ROOT / "benches" / "offset" / "array.spice").read_text()
+    farads = float(re.search(r"array_farads=(\S+)", committed)[1])
+    header = subprocess.run([ROOT / "benches" / "header", "tt", "27", "1.8"], capture_output=True, text=True, check=True)
+    challenge = [line for line in (ROOT / "benches" / "challenges.txt").read_text().splitlines()
+                 if not line.startswith("#")][0]
+    sources = [f"vc{bit} c{bit} 0 {{vdd}}" if value == "1" else f"vc{bit} c{bit} 0 0" for bit, value in enumerate(challenge)]
+    bits = " ".join(f"c{bit}" for bit in range(16))
+    deck = tmp_path / "charge.sp"
+    deck.write_text("\n".join([
+        "* charge step", *header.stdout.splitlines()[1:], f".include {twin}", "vdd vdd 0 {vdd}", "vvg vg 0 0",
+        *sources, f"xtwin outa outb vg {bits} vdd 0 sca_twin_array", "ipulse 0 outa pulse(0 0.1u 1n 1p 1p 10n 1)",
+        ".control", "option noopiter abstol=1e-15", "tran 100p 100n", "let step = v(outa)[length(v(outa)) - 1] - v(outa)[0]",
+        "print step", ".endc", ".end", ""]))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert "Transient op started" not in run.stdout, run.stdout[-2000:]
+    step = float(re.search(r"^step = (\S+)", run.stdout, re.MULTILINE)[1])
+    assert 1e-15 / step * 1e15 == pytest.approx(farads * 1e15, rel=0.05)
