@@ -66,6 +66,30 @@ Budgets section gives them 18 min on 2 cores, which is 36 CPU-minutes.
 | `leakage`, `footer_leakage` | 3 | 0.2 | 0.2 |
 | in all, against 36 CPU-min (18 min on 2 cores) | 356 | 42.1 | 27.1 |
 
+The comparator's issue added the `offset` bench and its input-pair fault.
+Two clean clones of it were timed the same way under `taskset -c 0,1`.
+Commit fd22540 ran each step of the search over a fixed window of 10 ns, and
+commit 6336d00 ends each step at its decision. The second run came on a
+machine that took 1.2 to 2 times as long for the unchanged benches.
+
+| Step or bench | fd22540 | 6336d00 |
+|---|---|---|
+| install and `make` (min) | 0.2 | 0.2 |
+| tests (min) | 6.9 | 10.0 |
+| `signoff run` (min) | 20.7 | 29.1 |
+| `.ci/run` in all (min) | 27.9 | 39.4 |
+| `array` (CPU-min) | 7.6 | 12.6 |
+| `settling` (CPU-min) | 11.8 | 17.5 |
+| `kick` (CPU-min) | 1.9 | 3.8 |
+| `matching` (CPU-min) | 2.2 | 2.6 |
+| `leakage`, `footer_leakage` (CPU-min) | 0.1 | 0.1 |
+| `offset`, 192 runs (CPU-min) | 7.0 | 5.5 |
+| `offset` under the input-pair fault, 192 runs (CPU-min) | 9.9 | 9.1 |
+
+In the run of 6336d00 the benches signed off before the comparator summed
+36.6 CPU-minutes against their 36, and the comparator's two lines 14.6
+against its 16 (8 min on 2 cores). Its DRC, LVS and extraction add seconds.
+
 The benches still to come are projected below at the locked counts from
 this machine's costs of the repair: a set-up of about 1 s for the twin
 arrays with `sca_bias`, 0.07 to 0.12 s for an operating point by corner
@@ -75,13 +99,13 @@ CPU for each 2 s window of the grounded gates' evaluation-time transient at
 points). Each `puf` run solves both gate modes at its condition and at its
 reference, over 16 committed challenges, or 64 at lowv, and the two directed
 ones. A `puf_pair` run is costed as a circuit of twice the size at twice the
-cost per point. The offset searches, the transistor-level decisions, the
-tile's own devices and its layout checks are left out, since nothing of them
-is drawn yet, so every figure is a floor.
+cost per point. The `offset` line is measured. The `decision` and
+`kickback` benches, the tile's own devices and its layout checks are left
+out, since none of them is built yet, so every other figure is a floor.
 
 | Bench | Runs | Per run (s) | CPU-min | Split on 2 cores (CPU-min) |
 |---|---|---|---|---|
-| `offset` and its input-pair fault, at the matching bench's cost per run | 384 | 0.6 | 4.0 | 16, with the comparator's checks, `decision` and `kickback` |
+| `offset` and its input-pair fault, as measured on 6336d00 | 384 | 1.7 and 2.8 | 14.6 | 16, with the comparator's checks, `decision` and `kickback` |
 | `puf` at tt_low, ss_hot and ff_hot, 16 challenges | 120 | 7.5 to 8.9 | 15.9 | 40, with all of the tile |
 | `puf` at ss_cold and ff_cold, 16 challenges | 80 | 22.6 | 30.1 | |
 | `puf` at lowv, 64 challenges | 40 | 87.5 | 58.3 | |
@@ -512,6 +536,8 @@ Both inputs float on a capacitor of the twin arrays' output capacitance,
 the extracted twin arrays with grounded gates at tt, at the first committed
 challenge and without mismatch, and `benches/offset/array` writes them into
 `benches/offset/array.spice`, which a test holds to the generator's output.
+A second test puts a charge of 1 fC on `outa` of the extracted arrays over
+10 ns and reads a step of 12.16 mV, which gives 82.2 fF.
 A bisection of 11 steps over +-102.4 mV leaves 0.1 mV. Each step solves the
 operating point with `clk` low, raises `clk` at 0.2 ns and reads both
 outputs once one of them falls below 0.2 V, or 10 ns after the edge, and
@@ -539,7 +565,7 @@ report's Pelgrom prediction for the input pair, 8.03 mV um over the root of
 8 um2, 2.84 mV, which catches a factor of 2 in the bench or the pair.
 `offset_systematic` holds the offset without mismatch within 0.5 mV, since
 the layout's unequal couplings show there, and `comparator_energy` holds
-one decision to 1 pJ, a tenth of the rival's energy budget a bit. The
+one decision to 1 pJ, a tenth of the rival's energy budget per bit. The
 figures below are from signoff run of this change, over 64 samples. The
 prediction at each corner uses that corner's fit.
 
