@@ -44,6 +44,12 @@ proc centre {rect} {
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
+# A line of one via's breadth at height y from x = from to x = to
+proc horizontal {layer from to y} {
+    sca::rect $layer [expr {min($from, $to)}] [expr {$y - $::via_half}] \
+        [expr {max($from, $to)}] [expr {$y + $::via_half}]
+}
+
 proc mirror {rect} {
     lassign $rect x0 y0 x1 y1
     return [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
@@ -181,8 +187,7 @@ foreach side {1 -1} {
         [expr {max($x, $lane) + $via_half}] [expr {$step_y + $via_half}]
     sca::rect metal1 [expr {$lane - $via_half}] [expr {$track(0) - $via_half}] [expr {$lane + $via_half}] [expr {$step_y + $via_half}]
     set column [expr {$side * ($rx0 + $rx1) / 2.0}]
-    sca::rect metal1 [expr {min($lane, $column)}] [expr {$branch_y - $via_half}] \
-        [expr {max($lane, $column)}] [expr {$branch_y + $via_half}]
+    horizontal metal1 $lane $column $branch_y
 }
 
 # Input routes: metal2 from each gate column outward at one height, where
@@ -200,8 +205,7 @@ set gate_x [expr {($gx0 + $gx1) / 2.0}]
 foreach side {1 -1} {
     set x [expr {$side * $gate_x}]
     sca::via_m1_m2 $x $input_y
-    sca::rect metal2 [expr {min($x, -$side * $core_x)}] [expr {$input_y - $via_half}] \
-        [expr {max($x, -$side * $core_x)}] [expr {$input_y + $via_half}]
+    horizontal metal2 $x [expr {-$side * $core_x}] $input_y
 }
 
 # vdd: the pair's and the latch's well taps by local interconnect out to the
@@ -251,12 +255,10 @@ set reset_vss_y [expr {($y0 + $y1) / 2.0}]
 foreach side {1 -1} {
     set x [expr {$side * $trunk_x}]
     sca::via_m1_m2 $x $regen_vss_y 0
-    sca::rect metal2 [expr {min($x, $side * $core_x)}] [expr {$regen_vss_y - $via_half}] \
-        [expr {max($x, $side * $core_x)}] [expr {$regen_vss_y + $via_half}]
+    horizontal metal2 $x [expr {$side * $core_x}] $regen_vss_y
     set x [expr {$side * ($x1 - $via_end)}]
     sca::via_m1_m2 $x $reset_vss_y 0
-    sca::rect metal2 [expr {min($x, $side * $core_x)}] [expr {$reset_vss_y - $via_half}] \
-        [expr {max($x, $side * $core_x)}] [expr {$reset_vss_y + $via_half}]
+    horizontal metal2 $x [expr {$side * $core_x}] $reset_vss_y
 }
 lassign [pad output_a vss] x0 y0 x1 y1
 set row_vss_y [expr {($y0 + $y1) / 2.0}]
@@ -336,18 +338,15 @@ set side_x [expr {$rx1 - $tap_breadth / 2.0}]
 foreach side {1 -1} {
     set x [expr {$side * $side_x}]
     foreach y [list $regen_vss_y $reset_vss_y] {
-        sca::rect metal2 [expr {min($x, $side * $core_x)}] [expr {$y - $via_half}] \
-            [expr {max($x, $side * $core_x)}] [expr {$y + $via_half}]
+        horizontal metal2 $x [expr {$side * $core_x}] $y
         sca::via_m1_m2 $x $y
         sca::via_li_m1 $x $y
     }
-    sca::rect metal1 [expr {min($x, $side * $core_x)}] [expr {$row_vss_y - $via_half}] \
-        [expr {max($x, $side * $core_x)}] [expr {$row_vss_y + $via_half}]
+    horizontal metal1 $x [expr {$side * $core_x}] $row_vss_y
     sca::via_li_m1 $x $row_vss_y
 
     set edge [expr {$side * ($rx1 - $via_half)}]
-    sca::rect metal2 [expr {min(-$edge, -$side * $core_x)}] [expr {$input_y - $via_half}] \
-        [expr {max(-$edge, -$side * $core_x)}] [expr {$input_y + $via_half}]
+    horizontal metal2 [expr {-$edge}] [expr {-$side * $core_x}] $input_y
     set pins([expr {$side > 0 ? "ina" : "inb"}]) [sca::via_m1_m2 [expr {-$edge}] $input_y]
 }
 

@@ -70,14 +70,7 @@ proc sca::bank_plan {type width length units} {
 #   reach         the farthest diffusion from a tap contact, in um
 proc sca::bank {type width length drains args} {
     variable rule
-    set options [dict create -x 0 -y 0 -bus up -reach 0 -body body]
-    if {[llength $args] % 2} {error "sca::bank: option '[lindex $args end]' has no value"}
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "sca::bank: unknown option '$key', known are [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [sca::options sca::bank {-x 0 -y 0 -bus up -reach 0 -body body} $args]
     if {[dict get $options -bus] ni {up down}} {
         error "sca::bank: -bus takes up or down, not '[dict get $options -bus]'"
     }

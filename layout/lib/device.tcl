@@ -3,6 +3,21 @@
 
 source [file join [file dirname [info script]] rules.tcl]
 
+# Options of a drawing procedure: the defaults with the given pairs over
+# them. Refuses an option without a value and one that has no default.
+proc sca::options {caller defaults given} {
+    if {[llength $given] % 2} {
+        error "$caller: option '[lindex $given end]' has no value"
+    }
+    foreach {key value} $given {
+        if {![dict exists $defaults $key]} {
+            error "$caller: unknown option '$key', known are [join [dict keys $defaults] {, }]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 proc sca::um {value} {
     return "[format %.3f [sca::snap $value]]um"
 }

@@ -226,14 +226,7 @@ proc sca::pair_role {which letter mode} {
 #   reach         the farthest diffusion from a tap contact, in um
 proc sca::pair {type width length pattern mode nets args} {
     variable rule
-    set options [dict create -x 0 -y 0 -first up -near A -halfspan 0]
-    if {[llength $args] % 2} {error "sca::pair: option '[lindex $args end]' has no value"}
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "sca::pair: unknown option '$key', known are [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [sca::options sca::pair {-x 0 -y 0 -first up -near A -halfspan 0} $args]
     if {[dict get $options -first] ni {up down}} {
         error "sca::pair: -first takes up or down, not '[dict get $options -first]'"
     }
@@ -548,6 +541,28 @@ proc sca::pair_report {path cell junctions fingers reach} {
     }
     puts $report [format "tap reach %.2f um" $reach]
     close $report
+}
+
+# Write the junction report of a cell of several pairs or banks, given as
+# side and part: the junctions summed by net, the gates of each kind counted
+# by side and the farthest reach of any part.
+proc sca::parts_report {path cell parts} {
+    set junctions {}
+    set fingers {}
+    set reach 0
+    foreach {side part} $parts {
+        dict for {net figures} [dict get $part junctions] {
+            lassign $figures area perimeter
+            if {![dict exists $junctions $net]} {dict set junctions $net {0 0}}
+            lassign [dict get $junctions $net] total_area total_perimeter
+            dict set junctions $net [list [expr {$total_area + $area}] [expr {$total_perimeter + $perimeter}]]
+        }
+        dict for {kind count} [dict get $part fingers] {
+            dict set fingers "$side $kind" $count
+        }
+        set reach [expr {max($reach, [dict get $part reach])}]
+    }
+    sca::pair_report $path $cell $junctions $fingers $reach
 }
 
 # Draw a cell of one pair from the arguments of sca::pair: its ports on the

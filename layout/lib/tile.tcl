@@ -118,16 +118,7 @@ proc sca::port_rects {cell names} {
 # dict of instance name to the lower left corner of its abutment box in um and
 # its orientation.
 proc sca::tile {cell rows columns args} {
-    set options [dict create -origin {0 0} -mirror {} -name $cell]
-    if {[llength $args] % 2} {
-        error "sca::tile: option '[lindex $args end]' has no value"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "sca::tile: unknown option '$key', known are [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [sca::options sca::tile [list -origin {0 0} -mirror {} -name $cell] $args]
     foreach {name value} [list rows $rows columns $columns] {
         if {![string is integer -strict $value] || $value < 1} {
             error "sca::tile: $name must be a whole number of at least 1, not '$value'"

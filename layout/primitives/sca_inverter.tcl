@@ -50,24 +50,8 @@ sca::port out {*}$out_box
 sca::port vdd {*}[dict get $p body]
 sca::port vss {*}[dict get $n body]
 
-# Junctions of both banks, and the gates of each
-set junctions [dict get $p junctions]
-dict for {net figures} [dict get $n junctions] {
-    lassign $figures area perimeter
-    if {![dict exists $junctions $net]} {dict set junctions $net {0 0}}
-    lassign [dict get $junctions $net] total_area total_perimeter
-    dict set junctions $net [list [expr {$total_area + $area}] [expr {$total_perimeter + $perimeter}]]
-}
-set fingers {}
-foreach side {n p} {
-    dict for {kind count} [dict get [set $side] fingers] {
-        dict set fingers "$side $kind" $count
-    }
-}
-
 set out [file join $root build gds]
 file mkdir $out
 gds write [file join $out $cell.gds]
-sca::pair_report [file join $out $cell.junctions] $cell $junctions $fingers \
-    [expr {max([dict get $n reach], [dict get $p reach])}]
+sca::parts_report [file join $out $cell.junctions] $cell [list n $n p $p]
 quit -noprompt
