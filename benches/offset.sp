@@ -52,7 +52,8 @@ repeat $steps
   set step = "$&next"
 end
 
-* one decision and its reset, 1 mV above the offset
+* One decision and its reset, 1 mV above the offset. The reset before it
+* clears the steps' stop conditions, so this run goes the full 20 ns.
 let above = ($low + $high) / 2 + 1e-3
 set trial = "$&above"
 alterparam trial = $trial

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from scapuf.study import read_challenges
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "offset.sp"
 SEARCH = ROOT / "benches" / "offset" / "search"
@@ -186,8 +188,7 @@ def test_array_capacitance_from_a_charge_step(tmp_path):
     committed = (ROOT / "benches" / "offset" / "array.spice").read_text()
     farads = float(re.search(r"array_farads=(\S+)", committed)[1])
     header = subprocess.run([ROOT / "benches" / "header", "tt", "27", "1.8"], capture_output=True, text=True, check=True)
-    challenge = [line for line in (ROOT / "benches" / "challenges.txt").read_text().splitlines()
-                 if not line.startswith("#")][0]
+    challenge = read_challenges()[0]
     sources = [f"vc{bit} c{bit} 0 {{vdd}}" if value == "1" else f"vc{bit} c{bit} 0 0" for bit, value in enumerate(challenge)]
     bits = " ".join(f"c{bit}" for bit in range(16))
     deck = tmp_path / "charge.sp"
