@@ -510,7 +510,8 @@ coupling at a time in the extracted netlist showed, and the `clkb` coupling
 of `qa` by about -0.6 mV (runs by hand on the change that added the tail
 reset, not committed). A bar of 2 um under the pair, on the tail's spine,
 couples the tail more to the latch's highest line, `qb`'s, and brings the
-offset without mismatch back within 0.3 mV. The offset bench below gives
+offset without mismatch back within 0.3 mV on the first committed
+challenge's source. The offset bench below gives
 the figures.
 
 The generator also builds, and passes DRC, LVS and extraction, with the
@@ -529,13 +530,19 @@ kickback benches are not written yet.
 ## Offset bench
 
 The `offset` bench (`benches/offset.sp`) measures the input offset of the
-extracted `sca_comparator` as the tile sees it, one mismatch sample a run.
+extracted `sca_comparator` on the twin arrays' output at tt on the first
+committed challenge, one mismatch sample a run.
 Both inputs float on a capacitor of the twin arrays' output capacitance,
 82.36 fF, and start from `.ic` without `uic` at the arrays' common mode,
 111.1 mV, plus and minus half the trial difference. Both figures come from
 the extracted twin arrays with grounded gates at tt, at the first committed
 challenge and without mismatch, and `benches/offset/array` writes them into
 `benches/offset/array.spice`, which a test holds to the generator's output.
+The arrays' output capacitance depends on the challenge, least with every
+bit low and greatest with every bit high, and the offset without mismatch
+moves with it. With every bit low it fails the 0.5 mV of
+`offset_systematic`, so the table's offsets without mismatch and its means
+hold on the first committed challenge only.
 A second test puts a charge of 1 fC on `outa` of the extracted arrays over
 10 ns and reads a step of 12.16 mV, which gives 82.2 fF.
 A bisection of 11 steps over +-102.4 mV leaves 0.1 mV. Each step solves the
@@ -766,10 +773,13 @@ worst settling time where the mode settles. Both are committed in
 | Mode | Worst settling (signoff sim of the comparator's change) | Evaluation time |
 |---|---|---|
 | rival, `vg` from 1 nA into `sca_bias` | 333.8 us at ss_cold, 4 mismatch samples | 1 ms |
-| grounded gates | 688.7 ms at tt, without mismatch | 2 s |
+| grounded gates | 688.7 ms at tt, without mismatch, over the bench's transitions | 2 s |
 
 The rows `settling_rival` and `settling_grounded` hold the worst settling
 below half the evaluation time, so a change that slows the arrays fails CI.
+With mismatch, and on other challenge changes, the grounded gates settle
+more slowly, and at tt some changes take more than half of the 2 s, so the
+grounded evaluation time is not twice their worst settling.
 All ones turns every footer off, and its outputs creep up on leakage for far
 longer, 90 ms in the rival at tt in a probe deck with the bench's earlier
 stand-in tail, so it is left out of the evaluation times and a stretch row

@@ -108,9 +108,10 @@ At the bench's bound of 1 ms the outputs are still 96 mV short at tt, 76 mV
 at ss_cold and lowv, 20 mV at tt_low and 17 mV at ff_cold. They settle in
 0.60 ms at ss_hot and 0.67 ms at ff_hot. With grounded gates the all-ones
 transition settles within the bound at every corner where the gates settle,
-in 0.20 s at tt, 0.18 s at tt_low, 1.32 ms at ss_hot and 0.55 ms at ff_hot.
-At ss_hot that is slower than the other transitions' 1.22 ms, which does not
-touch the evaluation time of 2 s.
+in 0.20 s at tt from one zero per column, and from every bit low in more
+than half of the 2 s, 0.18 s at tt_low, 1.32 ms at ss_hot and 0.55 ms at
+ff_hot. At ss_hot that is slower than the other transitions' 1.22 ms, which
+does not touch the evaluation time of 2 s.
 
 The evaluation times below are therefore set by every transition except the
 one into all ones, and the stretch rows `settling_rival_ones` and
