@@ -292,9 +292,8 @@ findings name a part that is not built yet. Severities are those that the design
        ``benches/evaluation_times.txt``, twice the plan's budget. The rows
        ``settling_rival`` (every corner) and ``settling_grounded`` (tt,
        tt_low, ss_hot, ff_hot) hold the worst settling below half of them.
-       The grounded figure is without mismatch over the bench's transitions.
-       With mismatch, and on other challenge changes, some take more than
-       half of the 2 s at tt, so 2 s is not twice their worst settling.
+       The grounded figure is without mismatch over the bench's transitions,
+       and the README's Settling and evaluation times says how far it holds.
        The all-ones challenge, with every footer off, is left out and
        printed by a stretch row. The energy budget is not measured yet.
    * - RB4
